@@ -1,0 +1,47 @@
+# anabist: set-up, tests, grading. `make help` lists the targets.
+PYTHON ?= python3
+LAB    ?= all
+N      ?= 200
+
+.PHONY: help setup check test grade mc full datasheets lna lab01 lab02 clean
+
+help:
+	@echo "make setup        install the Python packages, check ngspice 45, Magic 8.3, netgen and sky130A"
+	@echo "make test         the test suite (short form of every lab, planted faults, core)"
+	@echo "make grade        grade every landed lab's reference (short form), print the spec tables"
+	@echo "make mc LAB=01 N=500   Monte Carlo with N seeds"
+	@echo "make full LAB=01  every corner (5 processes x 3 supplies x 3 temperatures) and 200 seeds"
+	@echo "make datasheets   regenerate labs/*/datasheet.md and the plots in build/"
+	@echo "make lna | lab01 | lab02   grade one lab"
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m anabist check
+
+check:
+	$(PYTHON) -m anabist check
+
+test:
+	$(PYTHON) -m pytest -q -ra tests
+
+grade:
+	$(PYTHON) -m anabist grade all
+
+mc:
+	$(PYTHON) -m anabist grade $(LAB) --mc $(N)
+
+full:
+	$(PYTHON) -m anabist grade $(LAB) --form full --mc $(N)
+
+datasheets:
+	$(PYTHON) -m anabist datasheet all
+
+lna:
+	$(PYTHON) -m anabist grade 00
+lab01:
+	$(PYTHON) -m anabist grade 01
+lab02:
+	$(PYTHON) -m anabist grade 02
+
+clean:
+	rm -rf build .pytest_cache

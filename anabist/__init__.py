@@ -1,0 +1,23 @@
+"""anabist: graded SKY130 lab course in RF built-in self-test.
+
+The package is small and lab-agnostic:
+
+- ``pdk``       kit and tool discovery (sky130A under PDK_ROOT, ngspice, Magic, netgen)
+- ``corners``   process/voltage/temperature corners and Monte Carlo seeds, as data
+- ``sim``       Jinja2 deck rendering and parallel ngspice batch runs, one-line errors
+- ``spec``      the specification table and checking measured figures against it
+- ``layout``    Magic DRC/extraction and netgen LVS runners
+- ``faults``    planted faults (netlist and layout edits) that a checker must reject
+- ``lab``       loading a lab's checker and grading a design directory
+"""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+LABS = ROOT / "labs"
+SPECS = ROOT / "specs"
+
+
+class AnabistError(Exception):
+    """An error a student or CI should read as one line (no traceback)."""

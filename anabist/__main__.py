@@ -1,0 +1,88 @@
+"""Command line: python -m anabist {check,grade,faults,datasheet} ..."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+
+from . import AnabistError
+from . import lab as labs
+from . import pdk
+
+
+def _grade(args) -> int:
+    targets = labs.all_labs() if args.lab == "all" else [labs.find(args.lab)]
+    ok = True
+    for lab in targets:
+        print(f"grading {lab.name} ({args.form} form{', fault ' + args.fault if args.fault else ''}) ...",
+              file=sys.stderr, flush=True)
+        report, ctx = lab.grade(args.design, args.form, args.fault, n=args.mc, quiet=args.quiet)
+        print(report.text())
+        print(f"({ctx.data['seconds']:.0f} s)\n")
+        ok &= report.passed
+    return 0 if ok else 1
+
+
+def _faults(args) -> int:
+    lab = labs.find(args.lab)
+    for f in lab.faults.values():
+        print(f"{f.name:<24} caught by {f.expect:<18} {f.description}")
+    return 0
+
+
+def _datasheet(args) -> int:
+    targets = labs.all_labs() if args.lab == "all" else [labs.find(args.lab)]
+    for lab in targets:
+        report, ctx = lab.grade(form=args.form, n=args.mc, quiet=args.quiet)
+        print(report.text())
+        print(f"wrote {labs.datasheet(lab, report, ctx)}")
+    return 0
+
+
+def _check(args) -> int:
+    for k, v in pdk.check().items():
+        print(f"{k:<8} {v}")
+    return 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m anabist", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    g = sub.add_parser("grade", help="grade a lab's reference or a student's design folder")
+    g.add_argument("lab", help="lab folder or number (00, 01_current_generator, ...) or 'all'")
+    g.add_argument("--design", help="design folder to grade (default: the lab's reference/)")
+    g.add_argument("--form", choices=("short", "full"), default="short")
+    g.add_argument("--fault", help="plant a named fault (see 'faults LAB')")
+    g.add_argument("--mc", type=int, metavar="N", help="Monte Carlo samples (default: 30 short, 200 full)")
+    g.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
+    g.set_defaults(func=_grade)
+    f = sub.add_parser("faults", help="list a lab's planted faults")
+    f.add_argument("lab")
+    f.set_defaults(func=_faults)
+    d = sub.add_parser("datasheet", help="regenerate labs/LAB/datasheet.md and its plots")
+    d.add_argument("lab")
+    d.add_argument("--form", choices=("short", "full"), default="short")
+    d.add_argument("--mc", type=int, metavar="N")
+    d.add_argument("-q", "--quiet", action="store_true")
+    d.set_defaults(func=_datasheet)
+    c = sub.add_parser("check", help="check the kit and the tools")
+    c.set_defaults(func=_check)
+    args = ap.parse_args(argv)
+    try:
+        return args.func(args)
+    except AnabistError as e:
+        print(f"anabist: {e}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        return 130
+    except Exception as e:  # a bug of ours: still one line, the traceback on demand
+        if os.environ.get("ANABIST_DEBUG"):
+            raise
+        print(f"anabist: internal error {type(e).__name__}: {e} (ANABIST_DEBUG=1 shows the traceback)",
+              file=sys.stderr)
+        return 3
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,217 @@
+"""Loading a lab and grading a design folder against its rows.
+
+A lab folder ``labs/NN_name/`` holds ``checker.py`` with:
+
+    BLOCK = "current_generator"          # rows of specs/table.csv with this block
+    TITLE = "Lab 1: RF test-current generator"
+    FILES = ("generator.spice", ...)     # files a design folder must hold
+    FAULTS = [Fault(...), ...]           # planted faults
+    def measure(ctx) -> list[Measurement]
+    def notes(ctx) -> str                # optional: datasheet text (figures, hand vs sim)
+    def plots(ctx, outdir) -> list[Path] # optional: PNGs for the datasheet (build folder)
+
+and ``reference/`` (the solution), ``template/`` (the student's start), ``benches/``.
+"""
+
+from __future__ import annotations
+
+import importlib.util
+import math
+import re
+import shutil
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import AnabistError, BUILD, LABS
+from . import corners as corners_mod
+from . import layout, sim, spec
+from .faults import Fault
+
+
+# ---------------------------------------------------------------- design parameters
+def read_params(path: Path) -> dict[str, float]:
+    """``.param`` values of a design netlist; an unset one (``?``, ``TODO``) is one line."""
+    if not path.is_file():
+        raise AnabistError(f"{_rel(path)}: file missing: the design folder must hold it")
+    out: dict[str, float] = {}
+    text = re.sub(r"\n\+", " ", path.read_text())
+    for line in text.splitlines():
+        if not re.match(r"^\s*\.param\s", line, re.I):
+            continue
+        body = re.sub(r"\$.*|;.*", "", line.split(None, 1)[1])
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", body):
+            try:
+                out[name] = float(re.sub(r"(?i)(meg|[fpnumkgt])$", lambda m: "e" + {
+                    "f": "-15", "p": "-12", "n": "-9", "u": "-6", "m": "-3", "k": "3", "meg": "6",
+                    "g": "9", "t": "12"}[m.group(1).lower()], value))
+            except ValueError:
+                raise AnabistError(f"{_rel(path)}: parameter '{name}' is not set ('{value}'): "
+                                   f"choose a value for it") from None
+    return out
+
+
+def _rel(p: Path) -> str:
+    return sim._rel(p)
+
+
+# ---------------------------------------------------------------- grading context
+@dataclass
+class Context:
+    lab: "Lab"
+    design: Path                       # a copy of the graded design folder (faults edit it)
+    form: str
+    corners: tuple
+    seeds: list[int]
+    work: Path
+    fault: Fault | None = None
+    quiet: bool = False
+    data: dict = field(default_factory=dict)   # curves kept for plots and notes
+
+    def bench(self, name: str, **kw) -> str:
+        """Render labs/NN/benches/<name>."""
+        return sim.render(self.lab.folder / "benches" / name, **kw)
+
+    def run(self, decks: list[sim.Deck]) -> list[sim.Result]:
+        return sim.run(decks, self.work / "sim", quiet=self.quiet)
+
+    def say(self, msg: str) -> None:
+        if not self.quiet:
+            print(f"  {msg}", file=sys.stderr, flush=True)
+
+    def draw(self, body: str, cell: str) -> layout.Signoff:
+        """Build the cell from a Tcl body (after the fault's Tcl edit), then DRC and extract."""
+        if self.fault and self.fault.tcl:
+            body = self.fault.tcl(body)
+        lay = self.work / "layout"
+        who = _rel(self.design / "layout.py")
+        t0 = time.monotonic()
+        layout.build(body, cell, lay, who=who)
+        s = layout.signoff(cell, lay, who=who)
+        self.say(f"layout {cell}: {s.width:.2f} x {s.height:.2f} um, DRC {s.drc_count}, "
+                 f"extracted in {time.monotonic() - t0:.1f} s")
+        return s
+
+
+# ---------------------------------------------------------------- labs
+@dataclass
+class Lab:
+    folder: Path
+    module: object
+
+    @property
+    def name(self) -> str:
+        return self.folder.name
+
+    @property
+    def title(self) -> str:
+        return getattr(self.module, "TITLE", self.name)
+
+    @property
+    def block(self) -> str:
+        return self.module.BLOCK
+
+    @property
+    def faults(self) -> dict[str, Fault]:
+        return {f.name: f for f in getattr(self.module, "FAULTS", [])}
+
+    def rows(self) -> list[spec.Row]:
+        return spec.block_rows(self.block)
+
+    def check_files(self, design: Path) -> None:
+        for f in getattr(self.module, "FILES", ()):
+            if not (design / f).is_file():
+                raise AnabistError(f"{_rel(design)}: no {f}: a design folder for {self.name} must hold it")
+
+    def grade(self, design: Path | None = None, form: str = "short", fault: str | None = None,
+              n: int | None = None, quiet: bool = False, tag: str | None = None) -> tuple[spec.Report, Context]:
+        src = Path(design) if design else self.folder / "reference"
+        if not src.is_dir():
+            raise AnabistError(f"{src}: no such design folder")
+        f = None
+        if fault:
+            if fault not in self.faults:
+                raise AnabistError(f"{self.name} has no fault '{fault}': "
+                                   f"see python -m anabist faults {self.name}")
+            f = self.faults[fault]
+        tag = tag or ("reference" if design is None else "design") + (f"-{fault}" if fault else "") + f"-{form}"
+        work = BUILD / self.name / tag
+        if work.exists():
+            shutil.rmtree(work)
+        copy = work / "design"
+        shutil.copytree(src, copy, ignore=shutil.ignore_patterns("__pycache__"))
+        if f and f.apply:
+            f.apply(copy)
+        ctx = Context(self, copy, form, corners_mod.corners(form), corners_mod.seeds(form, n), work,
+                      fault=f, quiet=quiet)
+        title = f"{self.title} [{'reference' if design is None else _rel(src)}" \
+                f"{', fault ' + fault if fault else ''}, {form} form]"
+        rows = self.rows()
+        t0 = time.monotonic()
+        try:
+            self.check_files(copy)
+            measured = self.module.measure(ctx)
+        except AnabistError as e:
+            # The whole design could not be measured: every row fails with that one reason.
+            measured = [spec.Measurement(r.id, None, "-", "-", str(e)) for r in rows]
+        report = spec.check(rows, measured, title)
+        ctx.data["seconds"] = time.monotonic() - t0
+        return report, ctx
+
+
+def find(name: str) -> Lab:
+    """A lab by folder name or number prefix (``01`` or ``01_current_generator``)."""
+    hits = [d for d in sorted(LABS.iterdir()) if d.is_dir() and (d.name == name or d.name.split("_")[0] == name
+                                                                   or d.name.startswith(name))]
+    if len(hits) != 1:
+        known = ", ".join(d.name for d in sorted(LABS.iterdir()) if (d / "checker.py").is_file())
+        raise AnabistError(f"no lab '{name}' (labs: {known})")
+    return load(hits[0])
+
+
+def load(folder: Path) -> Lab:
+    path = folder / "checker.py"
+    if not path.is_file():
+        raise AnabistError(f"{folder.name} has no checker.py")
+    modname = f"anabist_lab_{folder.name}"
+    if modname in sys.modules:
+        return Lab(folder, sys.modules[modname])
+    specobj = importlib.util.spec_from_file_location(modname, path)
+    mod = importlib.util.module_from_spec(specobj)
+    sys.modules[modname] = mod
+    specobj.loader.exec_module(mod)
+    return Lab(folder, mod)
+
+
+def all_labs() -> list[Lab]:
+    return [load(d) for d in sorted(LABS.iterdir()) if (d / "checker.py").is_file()]
+
+
+# ---------------------------------------------------------------- datasheet
+def datasheet(lab: Lab, report: spec.Report, ctx: Context) -> Path:
+    """Write labs/NN/datasheet.md (tables) and the plots (PNG, build folder)."""
+    plotdir = BUILD / lab.name / "plots"
+    plotdir.mkdir(parents=True, exist_ok=True)
+    pngs = lab.module.plots(ctx, plotdir) if hasattr(lab.module, "plots") else []
+    notes = lab.module.notes(ctx) if hasattr(lab.module, "notes") else ""
+    corners_txt = ", ".join(c.name for c in ctx.corners)
+    lines = [f"# {lab.title}: datasheet", "",
+             f"Generated by `python -m anabist datasheet {lab.name}` ({ctx.form} form: {corners_txt}; "
+             f"Monte Carlo seeds {ctx.seeds[0]}..{ctx.seeds[-1]} at tt_mm). Do not edit by hand.", "",
+             f"Result: **{'PASS' if report.passed else 'FAIL'}**. Brief = the course brief's figure; "
+             "limit = the row of specs/table.csv; margin = worst distance inside the limit.", "",
+             report.markdown(), ""]
+    if notes:
+        lines += [notes.rstrip(), ""]
+    if pngs:
+        lines += ["## Plots", "", "Written (not committed) to "
+                  f"`build/{lab.name}/plots/` by the same command:", ""]
+        lines += [f"- `{p.name}`" for p in pngs] + [""]
+    out = lab.folder / "datasheet.md"
+    out.write_text("\n".join(lines))
+    return out
+
+
+def fmt(x: float, nd: int = 3) -> str:
+    return "-" if x is None or not math.isfinite(x) else f"{x:.{nd}g}"

@@ -1,0 +1,82 @@
+"""Kit and tool discovery: one clear line when something is missing."""
+
+from __future__ import annotations
+
+import functools
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import AnabistError
+
+PDK_NAME = "sky130A"
+NEEDS = {  # tool -> (version command, regex, required version prefix)
+    "ngspice": (["ngspice", "-v"], r"ngspice-(\d+)", "45"),
+    "magic": (["magic", "--version"], r"^(\d+\.\d+)", "8.3"),
+    "netgen": (["netgen", "-batch", "quit"], r"Netgen (\d+\.\d+)", "1.5"),
+}
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise AnabistError("PDK_ROOT is not set: export PDK_ROOT=<folder that holds sky130A>")
+    kit = Path(root) / PDK_NAME
+    if not (kit / "libs.tech" / "combined" / "sky130.lib.spice").is_file():
+        raise AnabistError(f"PDK_ROOT={root}: no {PDK_NAME}/libs.tech/combined/sky130.lib.spice there; "
+                           "point PDK_ROOT at the folder that holds sky130A")
+    return Path(root)
+
+
+def kit() -> Path:
+    return pdk_root() / PDK_NAME
+
+
+def lib_path() -> Path:
+    """The combined model library every deck includes with a corner section."""
+    return kit() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def spinit() -> Path:
+    """The kit's spinit, copied as .spiceinit beside each deck (sets ngbehavior=hsa)."""
+    return kit() / "libs.tech" / "combined" / "spinit"
+
+
+def magicrc() -> Path:
+    return kit() / "libs.tech" / "magic" / f"{PDK_NAME}.magicrc"
+
+
+def netgen_setup() -> Path:
+    return kit() / "libs.tech" / "netgen" / f"{PDK_NAME}_setup.tcl"
+
+
+def stdcell_spice() -> Path:
+    return kit() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+
+@functools.cache
+def tool_version(tool: str) -> str:
+    """Return the tool's version, or raise one line saying what is missing or wrong."""
+    cmd, pattern, want = NEEDS[tool]
+    if shutil.which(cmd[0]) is None:
+        raise AnabistError(f"{tool} is not on PATH: install {tool} {want} (make setup checks this)")
+    try:
+        out = subprocess.run(cmd, capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise AnabistError(f"{tool}: '{' '.join(cmd)}' did not answer within 60 s") from None
+    m = re.search(pattern, out.stdout + out.stderr, re.M)
+    if not m:
+        raise AnabistError(f"{tool}: cannot read its version from '{' '.join(cmd)}'")
+    if not m.group(1).startswith(want):
+        raise AnabistError(f"{tool} {m.group(1)} found, {want} needed")
+    return m.group(1)
+
+
+def check(tools=("ngspice", "magic", "netgen")) -> dict[str, str]:
+    """Check the kit and the tools; return {name: version}."""
+    found = {PDK_NAME: str(kit())}
+    for t in tools:
+        found[t] = tool_version(t)
+    return found

@@ -1,0 +1,199 @@
+"""The specification table (specs/table.csv) and checking measured figures against it.
+
+Each row has a bound: ``min`` (measured >= limit), ``max`` (measured <= limit) or ``note``
+(reported, not judged). A lab measures figures per corner and per view (schematic,
+C-extracted, RC-extracted); a row passes when every one of its measurements is within the
+limit, and its margin is the worst one's distance to the limit (positive = inside).
+"""
+
+from __future__ import annotations
+
+import csv
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import AnabistError, SPECS
+
+TABLE = SPECS / "table.csv"
+COLUMNS = ("id", "release", "block", "parameter", "condition", "brief", "limit", "unit", "bound", "reason")
+BOUNDS = ("min", "max", "note")
+
+
+@dataclass(frozen=True)
+class Row:
+    id: str
+    release: str
+    block: str
+    parameter: str
+    condition: str
+    brief: str       # the brief's own figure, printed beside the limit forever ("" if the row is ours)
+    limit: float     # NaN for note rows
+    unit: str
+    bound: str
+    reason: str
+
+    def passes(self, value: float | None) -> bool:
+        if self.bound == "note":
+            return value is not None and math.isfinite(value)
+        if value is None or not math.isfinite(value):
+            return False
+        return value >= self.limit if self.bound == "min" else value <= self.limit
+
+    def margin(self, value: float) -> float:
+        if self.bound == "min":
+            return value - self.limit
+        if self.bound == "max":
+            return self.limit - value
+        return math.nan
+
+    @property
+    def limit_text(self) -> str:
+        if self.bound == "note":
+            return "noted"
+        return f"{'>=' if self.bound == 'min' else '<='} {self.limit:g}"
+
+
+def load(path: Path = TABLE) -> dict[str, Row]:
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        if tuple(reader.fieldnames or ()) != COLUMNS:
+            raise AnabistError(f"{path}: columns must be {', '.join(COLUMNS)}")
+        rows = {}
+        for n, r in enumerate(reader, start=2):
+            if r["bound"] not in BOUNDS:
+                raise AnabistError(f"{path}:{n}: bound '{r['bound']}' is not one of {BOUNDS}")
+            if r["id"] in rows:
+                raise AnabistError(f"{path}:{n}: row id '{r['id']}' is repeated")
+            try:
+                limit = math.nan if r["bound"] == "note" else float(r["limit"])
+            except ValueError:
+                raise AnabistError(f"{path}:{n}: limit '{r['limit']}' is not a number") from None
+            rows[r["id"]] = Row(**{**r, "limit": limit})
+    return rows
+
+
+def block_rows(block: str, table: dict[str, Row] | None = None) -> list[Row]:
+    table = load() if table is None else table
+    return [r for r in table.values() if r.block == block]
+
+
+# ---------------------------------------------------------------- measuring and checking
+@dataclass
+class Measurement:
+    row: str                   # row id
+    value: float | None        # None (or NaN) when it could not be measured
+    corner: str = "tt"         # corner name, "mc(30)", "layout", ...
+    view: str = "schematic"    # schematic | pex_c | pex_rc | layout
+    detail: str = ""           # why it is missing, or what the figure is (e.g. "at 2.4 GHz")
+
+    @property
+    def valid(self) -> bool:
+        return self.value is not None and math.isfinite(self.value)
+
+
+@dataclass
+class Verdict:
+    row: Row
+    measurements: list[Measurement] = field(default_factory=list)
+
+    @property
+    def worst(self) -> Measurement | None:
+        """The measurement furthest outside (or nearest to) the limit; a missing one first."""
+        if not self.measurements:
+            return None
+        bad = [m for m in self.measurements if not m.valid]
+        if bad:
+            return bad[0]
+        if self.row.bound == "note":
+            return max(self.measurements, key=lambda m: abs(m.value))
+        return min(self.measurements, key=lambda m: self.row.margin(m.value))
+
+    @property
+    def passed(self) -> bool:
+        return bool(self.measurements) and all(self.row.passes(m.value) for m in self.measurements)
+
+    @property
+    def status(self) -> str:
+        if not self.measurements:
+            return "NOT MEASURED"
+        if self.row.bound == "note":
+            return "noted" if self.passed else "FAIL"
+        return "pass" if self.passed else "FAIL"
+
+    def span(self, view: str | None = None) -> tuple[float, float] | None:
+        vals = [m.value for m in self.measurements if m.valid and (view is None or m.view == view)]
+        return (min(vals), max(vals)) if vals else None
+
+
+@dataclass
+class Report:
+    title: str
+    verdicts: list[Verdict]
+
+    @property
+    def passed(self) -> bool:
+        return all(v.passed for v in self.verdicts if v.row.bound != "note" or v.measurements)
+
+    def failures(self) -> list[Verdict]:
+        return [v for v in self.verdicts if not v.passed]
+
+    def _cells(self, v: Verdict) -> list[str]:
+        w = v.worst
+        r = v.row
+        if w is None:
+            worst, margin, where = "-", "-", "not measured"
+        elif not w.valid:
+            worst, margin, where = "-", "-", w.detail or "could not be measured"
+        else:
+            worst = _fmt(w.value)
+            margin = "" if r.bound == "note" else f"{r.margin(w.value):+.3g}"
+            where = f"{w.corner} {w.view}" + (f", {w.detail}" if w.detail else "")
+        return [r.id, r.parameter, r.brief or "-", r.limit_text, r.unit, worst, margin, v.status, where]
+
+    HEAD = ["row", "parameter", "brief", "limit", "unit", "worst", "margin", "status", "worst at / reason"]
+
+    def text(self) -> str:
+        rows = [self.HEAD] + [self._cells(v) for v in self.verdicts]
+        width = [max(len(r[i]) for r in rows[:]) for i in range(len(self.HEAD) - 1)]
+        lines = [self.title]
+        for n, r in enumerate(rows):
+            lines.append("  ".join(c.ljust(w) for c, w in zip(r, width)) + "  " + r[-1])
+            if n == 0:
+                lines.append("  ".join("-" * w for w in width) + "  " + "-" * 17)
+        lines.append(f"{self.title}: {'PASS' if self.passed else 'FAIL'} "
+                     f"({sum(v.passed for v in self.verdicts)}/{len(self.verdicts)} rows)")
+        return "\n".join(lines)
+
+    def markdown(self, views=("schematic", "pex_c", "pex_rc", "layout")) -> str:
+        """One row per spec row: limit, brief, measured range per view, worst and margin."""
+        present = [vw for vw in views if any(m.view == vw for v in self.verdicts for m in v.measurements)]
+        head = ["row", "parameter", "condition", "brief", "limit", "unit"] + \
+               [f"{vw} (min..max)" for vw in present] + ["worst", "margin", "status"]
+        out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+        for v in self.verdicts:
+            c = self._cells(v)
+            spans = []
+            for vw in present:
+                s = v.span(vw)
+                spans.append("-" if s is None else (_fmt(s[0]) if s[0] == s[1] else f"{_fmt(s[0])} .. {_fmt(s[1])}"))
+            r = v.row
+            out.append("| " + " | ".join([r.id, r.parameter, r.condition, r.brief or "-", r.limit_text, r.unit]
+                                          + spans + [c[5], c[6], c[7]]) + " |")
+        return "\n".join(out)
+
+
+def _fmt(x: float) -> str:
+    if x is None or not math.isfinite(x):
+        return "-"
+    return f"{x:.4g}"
+
+
+def check(rows: list[Row], measurements: list[Measurement], title: str = "") -> Report:
+    """Judge measurements against rows; a measurement for an unknown row is an error."""
+    by_id = {r.id: Verdict(r) for r in rows}
+    for m in measurements:
+        if m.row not in by_id:
+            raise AnabistError(f"measurement for row '{m.row}', which is not in {TABLE.name} for this block")
+        by_id[m.row].measurements.append(m)
+    return Report(title, list(by_id.values()))

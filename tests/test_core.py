@@ -1,0 +1,220 @@
+"""The anabist core: rendering, running, parsing, one-line errors, seeds, spec table, layout."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from anabist import AnabistError, ROOT, corners, layout, lab, pdk, sim, spec
+from anabist.faults import Fault, append_tcl, edit, scale_param
+from conftest import CASES
+
+DECKS = CASES / "decks"
+
+
+def deck(name, corner=corners.TYPICAL, timeout=120, expects=(), **kw):
+    return sim.Deck(name, sim.render(DECKS / f"{name}.spice.j2", corner=corner, **kw),
+                    source=f"tests/cases/decks/{name}.spice.j2", timeout=timeout, expects=expects)
+
+
+# ---------------------------------------------------------------- rendering
+def test_render_header_has_kit_corner_and_supply():
+    text = sim.render(DECKS / "divider.spice.j2", corner=corners.SLOW, vin=1, r1=1e3, r2=3e3)
+    assert f'.lib "{pdk.lib_path()}" ss' in text
+    assert ".temp 125" in text and ".param vdd=1.62" in text
+
+
+def test_render_names_missing_parameter_in_one_line():
+    with pytest.raises(AnabistError) as e:
+        sim.render(DECKS / "divider.spice.j2", corner=corners.TYPICAL, vin=1, r1=1e3)
+    msg = str(e.value)
+    assert "divider.spice.j2" in msg and "r2" in msg and "\n" not in msg
+
+
+def test_monte_carlo_corner_uses_mismatch_section():
+    assert corners.MC.section == "tt_mm"
+    assert corners.SHORT == (corners.TYPICAL, corners.SLOW, corners.FAST)
+    assert len(corners.full()) == 45 and corners.full()[0] == corners.TYPICAL
+
+
+# ---------------------------------------------------------------- parsing
+def test_parse_values_reads_scalars_vectors_and_failed_samples():
+    log = 'noise\n@@ a 1.5\n"@@ v 0 1 2"\n@@ a \n@@ a 2e-3\nError: foo\n'
+    v = sim.parse_values(log)
+    assert v["a"][0] == 1.5 and math.isnan(v["a"][1]) and v["a"][2] == 2e-3
+    assert list(v["v"][0]) == [0, 1, 2]
+
+
+# ---------------------------------------------------------------- running and errors
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    decks = [deck("divider", vin=1, r1=1e3, r2=3e3, expects=("vb",)),
+             deck("nonconverging", expects=("vend",)),
+             deck("missing_subckt", expects=("va",)),
+             deck("missing_pin", expects=("va",)),
+             deck("syntax_error", expects=("va",)),
+             deck("slow", timeout=4, expects=("done",)),
+             deck("mismatch_mc", corner=corners.MC, seeds=[1, 2, 1], expects=("dvt",))]
+    return {r.deck.name: r for r in sim.run(decks, tmp_path_factory.mktemp("runs"), quiet=True)}
+
+
+def test_run_reads_echoed_figures(runs):
+    r = runs["divider"]
+    assert r.ok and r.get("vb") == pytest.approx(0.75)
+    assert list(r.values["trio"][0]) == [0, 1, 2]
+
+
+@pytest.mark.parametrize("name, words", [
+    ("nonconverging", "did not converge"),
+    ("missing_subckt", "missing subckt 'nosuch_amp'"),
+    ("missing_pin", "too few pins for subckt divider"),
+    ("syntax_error", "syntax error at 'r1 a 0 1k 3k 2x'"),
+    ("slow", "timed out after 4 s"),
+])
+def test_failures_are_one_line_naming_deck_and_cause(runs, name, words):
+    r = runs[name]
+    assert not r.ok
+    assert r.error.startswith(f"tests/cases/decks/{name}.spice.j2: ")
+    assert words in r.error and "\n" not in r.error
+
+
+def test_missing_kit_is_one_line(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
+    with pytest.raises(AnabistError) as e:
+        sim.run([sim.Deck("x", "* empty\n.end\n")], tmp_path, quiet=True)
+    assert "PDK_ROOT" in str(e.value) and "sky130A" in str(e.value) and "\n" not in str(e.value)
+
+
+def test_missing_tool_is_one_line(monkeypatch):
+    pdk.tool_version.cache_clear()
+    monkeypatch.setenv("PATH", "/nonexistent")
+    try:
+        with pytest.raises(AnabistError, match="ngspice is not on PATH"):
+            pdk.tool_version("ngspice")
+    finally:
+        pdk.tool_version.cache_clear()
+
+
+def test_fixed_seed_repeats_exactly(runs, tmp_path):
+    dvt = runs["mismatch_mc"].samples("dvt")
+    assert dvt[0] == dvt[2] and dvt[0] != dvt[1]          # same seed, same draw
+    again = sim.run([deck("mismatch_mc", corner=corners.MC, seeds=[1, 2, 1])], tmp_path, quiet=True)[0]
+    assert np.array_equal(again.samples("dvt"), dvt)        # and across processes
+    assert np.all(np.abs(dvt) < 0.1) and np.all(dvt != 0)   # mismatch is drawn, and plausible
+
+
+# ---------------------------------------------------------------- the specification table
+BRIEF_ROWS = {  # id: brief figure; a brief row is never removed and its figure never changes
+    "cg.ratio_err": "7", "cg.zout": "1", "cg.area": "0.002",
+    "pd.range": "20", "pd.fit_err": "1",
+    "adc.dnl": "0.5", "adc.inl": "1", "adc.enob": "7.3", "adc.bounce": "1", "adc.psrr": "40",
+    "adc.idd": "100", "adc.area": "0.03",
+    "st.gain_err": "1",
+}
+
+
+def test_table_has_every_brief_row_with_its_figure():
+    table = spec.load()
+    for rid, brief in BRIEF_ROWS.items():
+        assert rid in table, f"brief row {rid} removed"
+        assert table[rid].brief == brief, f"{rid}: brief figure changed"
+    assert "3.5 %" in table["st.gain_err"].condition        # thesis figure, printed beside
+    with open(spec.TABLE) as f:
+        assert f.readline().strip() == ",".join(spec.COLUMNS)
+
+
+def test_check_reports_worst_case_and_margin():
+    rows = [spec.Row("x.gain", "1", "x", "gain", "", "", 15, "dB", "min", ""),
+            spec.Row("x.nf", "1", "x", "NF", "", "3", 3, "dB", "max", ""),
+            spec.Row("x.p", "1", "x", "P", "", "", math.nan, "mW", "note", "")]
+    ms = [spec.Measurement("x.gain", 18, "tt"), spec.Measurement("x.gain", 16.5, "ss"),
+          spec.Measurement("x.nf", 2.0, "tt"), spec.Measurement("x.nf", None, "ff", detail="deck.spice: did not converge"),
+          spec.Measurement("x.p", 9.0, "tt")]
+    rep = spec.check(rows, ms, "t")
+    g, nf, p = rep.verdicts
+    assert g.passed and g.worst.corner == "ss" and g.row.margin(g.worst.value) == pytest.approx(1.5)
+    assert not nf.passed and "did not converge" in rep.text()
+    assert p.status == "noted" and not rep.passed
+    assert "| x.nf | NF |" in rep.markdown()
+
+
+def test_unknown_row_is_an_error():
+    with pytest.raises(AnabistError):
+        spec.check([], [spec.Measurement("nope", 1.0)])
+
+
+# ---------------------------------------------------------------- design parameters and faults
+def test_read_params_and_unset_value(tmp_path):
+    p = tmp_path / "d.spice"
+    p.write_text(".param w1=2.5 l1=0.15u c=40f\n.param r1=?\n")
+    with pytest.raises(AnabistError, match="parameter 'r1' is not set"):
+        lab.read_params(p)
+    p.write_text(".param w1=2.5 l1=0.15u c=40f $ comment\n+ r2=1k\n")
+    assert lab.read_params(p) == pytest.approx({"w1": 2.5, "l1": 0.15e-6, "c": 40e-15})
+
+
+def test_fault_edits_fail_loudly_when_out_of_date(tmp_path):
+    p = tmp_path / "d.spice"
+    p.write_text(".param c1=40\n")
+    scale_param(p, "c1", 0.5)
+    assert ".param c1=20" in p.read_text()
+    with pytest.raises(AnabistError, match="out of date"):
+        edit(p, "c9=1", "c9=2")
+
+
+# ---------------------------------------------------------------- layout: Magic and netgen
+PROBE_PINS = ["G", "VSS", "VDD", "OUT", "D", "VSUB"]
+
+
+def signoff(tmp_path, body):
+    layout.build(body, "probe", tmp_path)
+    return layout.signoff("probe", tmp_path)
+
+
+@pytest.fixture(scope="module")
+def probe(tmp_path_factory):
+    return signoff(tmp_path_factory.mktemp("probe"), (CASES / "layout" / "probe.tcl").read_text())
+
+
+def test_probe_is_drc_clean_lvs_clean_and_sized(probe):
+    assert probe.drc_count == 0
+    assert probe.width == pytest.approx(19.935, abs=0.01) and probe.height == pytest.approx(13.86, abs=0.01)
+    res = layout.lvs(probe.lvs_netlist, "probe", CASES / "layout" / "probe.spice", "probe", probe.lvs_netlist.parent)
+    assert res.clean, res.summary
+    rc = probe.pex_rc.read_text()
+    assert "res_high_po_0p35" in rc and rc.count("\nR") > 10   # R+C extraction really has R
+
+
+def test_wrapped_extraction_keeps_schematic_pin_order(probe, tmp_path):
+    out = layout.wrap(probe.pex_c, "probe", PROBE_PINS[::-1], tmp_path / "w.spice")
+    assert layout.subckt_pins(out.read_text(), "probe") == PROBE_PINS[::-1]
+    with pytest.raises(AnabistError, match="layout has no pin"):
+        layout.wrap(probe.pex_c, "probe", PROBE_PINS + ["EXTRA"], tmp_path / "w2.spice")
+
+
+def test_planted_spacing_cut_fails_drc(tmp_path):
+    body = append_tcl("pb metal1 -0.905 -2.3 0.905 -2.2")((CASES / "layout" / "probe.tcl").read_text())
+    s = signoff(tmp_path, body)                 # a bar 0.1 um under the VSS bar: met1.2
+    assert s.drc_count > 0 and any("met1.2" in w for w in s.drc_why)
+
+
+def test_lvs_reports_property_and_topology_errors(probe, tmp_path):
+    sch = (CASES / "layout" / "probe.spice").read_text()
+    wrong_w = tmp_path / "w.spice"
+    wrong_w.write_text(sch.replace("W=4 nf=2", "W=3 nf=2"))
+    res = layout.lvs(probe.lvs_netlist, "probe", wrong_w, "probe", tmp_path)
+    assert not res.clean and "property errors" in res.summary and "w layout 4" in res.summary
+    wrong_net = tmp_path / "n.spice"
+    wrong_net.write_text(sch.replace("XR1 VDD D VSUB", "XR1 VDD G VSUB"))
+    res = layout.lvs(probe.lvs_netlist, "probe", wrong_net, "probe", tmp_path)
+    assert not res.clean and "do not match" in res.summary
+
+
+# ---------------------------------------------------------------- command line
+def test_cli_unknown_lab_is_one_line():
+    p = subprocess.run([sys.executable, "-m", "anabist", "grade", "99"], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 2 and "Traceback" not in p.stderr
+    assert p.stderr.startswith("anabist: no lab '99'") and p.stderr.count("\n") == 1

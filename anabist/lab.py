@@ -18,9 +18,11 @@ from __future__ import annotations
 import importlib.util
 import math
 import re
+import runpy
 import shutil
 import sys
 import time
+import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -52,6 +54,25 @@ def read_params(path: Path) -> dict[str, float]:
     return out
 
 
+def numeric(path: Path, out: Path, params: dict[str, float] | None = None) -> Path:
+    """Write a copy of a netlist with every ``{expression}`` evaluated and ``.param`` lines
+    dropped, for tools that do not evaluate parameters (netgen LVS)."""
+    params = read_params(path) if params is None else params
+    names = {**params, "sqrt": math.sqrt, "pi": math.pi}
+
+    def value(m: re.Match) -> str:
+        try:
+            x = eval(m.group(1), {"__builtins__": {}}, names)  # noqa: S307 - design netlist expressions
+        except Exception as e:
+            raise AnabistError(f"{_rel(path)}: cannot evaluate {{{m.group(1)}}}: {e}") from None
+        return f"{x:.6g}"
+
+    text = re.sub(r"\n\+", " ", path.read_text())
+    lines = [ln for ln in text.splitlines() if not re.match(r"^\s*\.param\s", ln, re.I)]
+    out.write_text(re.sub(r"\{([^{}]+)\}", value, "\n".join(lines) + "\n"))
+    return out
+
+
 def _rel(p: Path) -> str:
     return sim._rel(p)
 
@@ -67,7 +88,12 @@ class Context:
     work: Path
     fault: Fault | None = None
     quiet: bool = False
+    origin: Path | None = None                 # the design folder as given (for messages)
     data: dict = field(default_factory=dict)   # curves kept for plots and notes
+
+    def src(self, filename: str) -> str:
+        """How to name a design file in a message: the student's own path."""
+        return _rel((self.origin or self.design) / filename)
 
     def bench(self, name: str, **kw) -> str:
         """Render labs/NN/benches/<name>."""
@@ -80,18 +106,52 @@ class Context:
         if not self.quiet:
             print(f"  {msg}", file=sys.stderr, flush=True)
 
+    def layout_body(self, params: dict, script: str = "layout.py", func: str = "tcl") -> str:
+        """Call ``func(params)`` of the design's layout script; it returns the Magic Tcl body.
+        An error in a student's script is one line naming the file and line."""
+        path = self.design / script
+        if not path.is_file():
+            raise AnabistError(f"{_rel(path)}: file missing: the layout script must be in the design folder")
+        try:
+            ns = runpy.run_path(str(path), run_name="anabist_layout")
+            return ns[func](params)
+        except KeyError:
+            raise AnabistError(f"{self.src(script)}: defines no function {func}(params)") from None
+        except AnabistError:
+            raise
+        except Exception as e:
+            tb = traceback.extract_tb(e.__traceback__)
+            line = next((f.lineno for f in reversed(tb) if f.filename == str(path)), "?")
+            raise AnabistError(f"{self.src(script)}:{line}: {type(e).__name__}: {e}") from None
+
     def draw(self, body: str, cell: str) -> layout.Signoff:
         """Build the cell from a Tcl body (after the fault's Tcl edit), then DRC and extract."""
         if self.fault and self.fault.tcl:
             body = self.fault.tcl(body)
         lay = self.work / "layout"
-        who = _rel(self.design / "layout.py")
+        who = self.src("layout.py")
         t0 = time.monotonic()
         layout.build(body, cell, lay, who=who)
         s = layout.signoff(cell, lay, who=who)
         self.say(f"layout {cell}: {s.width:.2f} x {s.height:.2f} um, DRC {s.drc_count}, "
                  f"extracted in {time.monotonic() - t0:.1f} s")
         return s
+
+    def layout_views(self, body: str, cell: str, schematic: Path, subckt: str
+                     ) -> tuple[layout.Signoff, layout.Lvs, dict[str, Path]]:
+        """Draw, DRC, extract, LVS against the (numeric) schematic netlist, and wrap the C and
+        R+C extractions as ``.subckt {subckt}`` with the schematic's pins, so that a bench
+        simulates the views ``schematic``, ``pex_c`` and ``pex_rc`` by one include."""
+        s = self.draw(body, cell)
+        lay = self.work / "layout"
+        sch = numeric(schematic, lay / f"{subckt}_schematic.spice")
+        res = layout.lvs(s.lvs_netlist, cell, sch, subckt, lay)
+        self.say(f"LVS {cell} vs {schematic.name}: {res.summary}")
+        pins = layout.subckt_pins(sch.read_text(), subckt)
+        views = {"schematic": schematic}
+        for v, net in (("pex_c", s.pex_c), ("pex_rc", s.pex_rc)):
+            views[v] = layout.wrap(net, cell, pins, lay / f"{subckt}_{v}.spice", name=subckt)
+        return s, res, views
 
 
 # ---------------------------------------------------------------- labs
@@ -144,7 +204,7 @@ class Lab:
         if f and f.apply:
             f.apply(copy)
         ctx = Context(self, copy, form, corners_mod.corners(form), corners_mod.seeds(form, n), work,
-                      fault=f, quiet=quiet)
+                      fault=f, quiet=quiet, origin=src)
         title = f"{self.title} [{'reference' if design is None else _rel(src)}" \
                 f"{', fault ' + fault if fault else ''}, {form} form]"
         rows = self.rows()
@@ -196,9 +256,10 @@ def datasheet(lab: Lab, report: spec.Report, ctx: Context) -> Path:
     pngs = lab.module.plots(ctx, plotdir) if hasattr(lab.module, "plots") else []
     notes = lab.module.notes(ctx) if hasattr(lab.module, "notes") else ""
     corners_txt = ", ".join(c.name for c in ctx.corners)
+    mc = (f"; Monte Carlo seeds {ctx.seeds[0]}..{ctx.seeds[-1]} at tt_mm" if ctx.data.get("mc") else "")
     lines = [f"# {lab.title}: datasheet", "",
-             f"Generated by `python -m anabist datasheet {lab.name}` ({ctx.form} form: {corners_txt}; "
-             f"Monte Carlo seeds {ctx.seeds[0]}..{ctx.seeds[-1]} at tt_mm). Do not edit by hand.", "",
+             f"Generated by `python -m anabist datasheet {lab.name}` ({ctx.form} form: {corners_txt}{mc}). "
+             "Do not edit by hand.", "",
              f"Result: **{'PASS' if report.passed else 'FAIL'}**. Brief = the course brief's figure; "
              "limit = the row of specs/table.csv; margin = worst distance inside the limit.", "",
              report.markdown(), ""]

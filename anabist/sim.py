@@ -102,12 +102,16 @@ class Result:
         """All samples of ``key`` (one per Monte Carlo seed), NaN where a sample failed."""
         return np.array([float(x) if np.ndim(x) == 0 else np.nan for x in self.values.get(key, [])])
 
-    def table(self, filename: str) -> np.ndarray:
-        """Numbers written by ``wrdata filename ...`` in the job folder (columns as written)."""
+    def table(self, filename: str) -> dict[str, np.ndarray]:
+        """Columns written by ``wrdata filename ...`` (with ``set wr_vecnames`` and
+        ``set wr_singlescale``), by vector name; the scale (frequency, time) comes first."""
         path = self.dir / filename
         if not path.is_file():
             raise AnabistError(f"{self.deck.source or self.deck.name}: the bench wrote no {filename}")
-        return np.loadtxt(path, ndmin=2)
+        with open(path) as f:
+            names = f.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        return {n: data[:, i] for i, n in enumerate(names)}
 
 
 def parse_values(log: str) -> dict[str, list]:

@@ -152,10 +152,32 @@ class Report:
         return [r.id, r.parameter, r.brief or "-", r.limit_text, r.unit, worst, margin, v.status, where]
 
     HEAD = ["row", "parameter", "brief", "limit", "unit", "worst", "margin", "status", "worst at / reason"]
+    MAX_COLUMNS = 8     # per-corner columns in the terminal table (the full form has 45 corners)
+
+    def columns(self) -> list[tuple[str, str]]:
+        """(corner, view) pairs in the order measured."""
+        seen = dict.fromkeys((m.corner, m.view) for v in self.verdicts for m in v.measurements if m.valid)
+        return list(seen)
+
+    def value_at(self, v: Verdict, col: tuple[str, str]) -> str:
+        ms = [m for m in v.measurements if (m.corner, m.view) == col and m.valid]
+        if not ms:
+            return "-"
+        pick = (max(ms, key=lambda m: abs(m.value)) if v.row.bound == "note"
+                else min(ms, key=lambda m: v.row.margin(m.value)))
+        return _fmt(pick.value)
 
     def text(self) -> str:
-        rows = [self.HEAD] + [self._cells(v) for v in self.verdicts]
-        width = [max(len(r[i]) for r in rows[:]) for i in range(len(self.HEAD) - 1)]
+        cols = self.columns()
+        cols = cols if len(cols) <= self.MAX_COLUMNS else []
+        views = {vw for _, vw in cols}
+        names = [c if len(views) == 1 else f"{c} {vw}" for c, vw in cols]
+        head = self.HEAD[:5] + names + self.HEAD[5:]
+        rows = [head]
+        for v in self.verdicts:
+            c = self._cells(v)
+            rows.append(c[:5] + [self.value_at(v, col) for col in cols] + c[5:])
+        width = [max(len(r[i]) for r in rows) for i in range(len(head) - 1)]
         lines = [self.title]
         for n, r in enumerate(rows):
             lines.append("  ".join(c.ljust(w) for c, w in zip(r, width)) + "  " + r[-1])
@@ -178,8 +200,8 @@ class Report:
                 s = v.span(vw)
                 spans.append("-" if s is None else (_fmt(s[0]) if s[0] == s[1] else f"{_fmt(s[0])} .. {_fmt(s[1])}"))
             r = v.row
-            out.append("| " + " | ".join([r.id, r.parameter, r.condition, r.brief or "-", r.limit_text, r.unit]
-                                          + spans + [c[5], c[6], c[7]]) + " |")
+            cells = [r.id, r.parameter, r.condition, r.brief or "-", r.limit_text, r.unit] + spans + [c[5], c[6], c[7]]
+            out.append("| " + " | ".join(x.replace("|", "\\|") for x in cells) + " |")
         return "\n".join(out)
 
 

@@ -213,8 +213,10 @@ class Lab:
             self.check_files(copy)
             measured = self.module.measure(ctx)
         except AnabistError as e:
-            # The whole design could not be measured: every row fails with that one reason.
-            measured = [spec.Measurement(r.id, None, "-", "-", str(e)) for r in rows]
+            # The whole design could not be measured: every row fails with that one reason,
+            # naming the student's folder rather than the graded copy.
+            msg = str(e).replace(_rel(copy), _rel(src))
+            measured = [spec.Measurement(r.id, None, "-", "-", msg) for r in rows]
         report = spec.check(rows, measured, title)
         ctx.data["seconds"] = time.monotonic() - t0
         return report, ctx

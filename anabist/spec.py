@@ -148,7 +148,7 @@ class Report:
         else:
             worst = _fmt(w.value)
             margin = "" if r.bound == "note" else f"{r.margin(w.value):+.3g}"
-            where = f"{w.corner} {w.view}" + (f", {w.detail}" if w.detail else "")
+            where = (w.corner if w.corner == w.view else f"{w.corner} {w.view}") + (f", {w.detail}" if w.detail else "")
         return [r.id, r.parameter, r.brief or "-", r.limit_text, r.unit, worst, margin, v.status, where]
 
     HEAD = ["row", "parameter", "brief", "limit", "unit", "worst", "margin", "status", "worst at / reason"]

@@ -80,3 +80,26 @@ def check(tools=("ngspice", "magic", "netgen")) -> dict[str, str]:
     for t in tools:
         found[t] = tool_version(t)
     return found
+
+
+def model_param(relpath: str, name: str) -> tuple[float, str]:
+    """Nominal value of ``name`` as the kit's model file defines it, and where.
+
+    ``relpath`` is below libs.tech/combined (e.g. ``continuous/models_global.spice``). The
+    statistical terms (``MC_PR_SWITCH*...``) are dropped and ``corner_factor`` is 0, i.e.
+    the nominal corner. Returns (value, "file:line") for citing in a hand analysis.
+    """
+    path = kit() / "libs.tech" / "combined" / relpath
+    if not path.is_file():
+        raise AnabistError(f"{path}: model file missing from the kit")
+    for n, line in enumerate(path.read_text().splitlines(), start=1):
+        m = re.match(rf"^\s*(?:\.param|\+)\s+{re.escape(name)}\s*=\s*([^;]*)", line)
+        if not m:
+            continue
+        expr = re.split(r"\s\+\s*\w*mc_factor\s*\*", m.group(1))[0].strip().strip("{}")
+        try:
+            value = float(eval(expr, {"__builtins__": {}}, {"corner_factor": 0.0}))  # noqa: S307
+        except Exception:
+            raise AnabistError(f"{path.name}:{n}: cannot read {name} from '{m.group(1).strip()}'") from None
+        return value, f"libs.tech/combined/{relpath}:{n}"
+    raise AnabistError(f"{path.name}: no parameter {name}")

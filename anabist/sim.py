@@ -33,6 +33,11 @@ from . import pdk
 
 DECKS = Path(__file__).resolve().parent / "decks"
 DEFAULT_TIMEOUT = 900.0
+# The kit's spinit (ngbehavior=hsa: the right model bin for nf > 1), and one thread per
+# ngspice: ngspice starts 2 OpenMP threads by default whatever OMP_NUM_THREADS says, and
+# two such processes on two cores spin against each other (a 5 s deck took > 60 s).
+# The runner gets its parallelism from processes instead.
+SPICEINIT = "{kit}\n* anabist: one OpenMP thread per ngspice process\nset num_threads=1\n"
 
 
 def jobs() -> int:
@@ -179,7 +184,7 @@ def _run_one(deck: Deck, root: Path) -> Result:
         shutil.rmtree(d)
     d.mkdir(parents=True)
     (d / "deck.spice").write_text(deck.text)
-    shutil.copy(pdk.spinit(), d / ".spiceinit")
+    (d / ".spiceinit").write_text(SPICEINIT.format(kit=pdk.spinit().read_text()))
     t0 = time.monotonic()
     res = Result(deck, d)
     who = deck.source or f"{deck.name}/deck.spice"

@@ -97,8 +97,14 @@ def measure(ctx) -> list[Measurement]:
         ms.append(Measurement("lna.s21", r.get("s21_db"), c.name))
         ms.append(Measurement("lna.s11", r.get("s11_db"), c.name))
         ms.append(Measurement("lna.nf", r.get("nf_db"), c.name))
-        pin1, pin, pout = p1db(r.samples("vout_amp"))
-        ms.append(Measurement("lna.p1db", pin1, c.name))
+        vo = r.samples("vout_amp")
+        if len(vo) != len(AMPS) or not np.all(np.isfinite(vo)):
+            ms.append(Measurement("lna.p1db", None, c.name, detail=f"{r.deck.source}: P1dB sweep incomplete "
+                                  f"({np.isfinite(vo).sum()} of {len(AMPS)} tones)"))
+            pin, pout = [], []
+        else:
+            pin1, pin, pout = p1db(vo)
+            ms.append(Measurement("lna.p1db", pin1, c.name))
         ms.append(Measurement("lna.power", r.get("power_mw"), c.name))
         z = r.table("zgate.txt")
         band = (z["frequency"] >= BAND[0]) & (z["frequency"] <= BAND[1])

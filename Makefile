@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAB    ?= all
 N      ?= 200
 
-.PHONY: help setup check test grade mc full datasheets lna lab01 lab02 clean
+.PHONY: help setup check test grade mc full datasheets hand-analysis lna lab01 lab02 clean
 
 help:
 	@echo "make setup        install the Python packages, check ngspice 45, Magic 8.3, netgen and sky130A"
@@ -11,7 +11,8 @@ help:
 	@echo "make grade        grade every landed lab's reference (short form), print the spec tables"
 	@echo "make mc LAB=01 N=500   Monte Carlo with N seeds"
 	@echo "make full LAB=01  every corner (5 processes x 3 supplies x 3 temperatures) and 200 seeds"
-	@echo "make datasheets   regenerate labs/*/datasheet.md and the plots in build/"
+	@echo "make datasheets   regenerate labs/*/datasheet.md, the plots in build/ and the README's Release 1 table"
+	@echo "make hand-analysis  regenerate specs/hand_analysis.md (the Release 1 milestone's analysis)"
 	@echo "make lna | lab01 | lab02   grade one lab"
 
 setup:
@@ -35,6 +36,9 @@ full:
 
 datasheets:
 	$(PYTHON) -m anabist datasheet all
+
+hand-analysis:
+	$(PYTHON) -m anabist hand-analysis
 
 lna:
 	$(PYTHON) -m anabist grade 00

@@ -32,12 +32,38 @@ def _faults(args) -> int:
 
 
 def _datasheet(args) -> int:
+    from . import ROOT, spec
     targets = labs.all_labs() if args.lab == "all" else [labs.find(args.lab)]
+    reports = []
     for lab in targets:
         report, ctx = lab.grade(form=args.form, n=args.mc, quiet=args.quiet)
         print(report.text())
         print(f"wrote {labs.datasheet(lab, report, ctx)}")
+        reports.append(report)
+    if args.lab == "all" and args.form == "short":
+        # the README's Release 1 table: measured figures of the landed Release 1 labs
+        readme = ROOT / "README.md"
+        readme.write_text(spec.replace_between(readme.read_text(), "release-1",
+                                                spec.release_table(reports, "1")))
+        print(f"wrote the Release 1 table of {readme}")
     return 0
+
+
+def _hand(args) -> int:
+    import runpy
+    from . import SPECS, spec
+    mod = runpy.run_path(str(SPECS / "hand_analysis.py"), run_name="anabist_hand_analysis")
+    rc = mod["main"](check=args.check)
+    if args.freeze and rc == 0:
+        if spec.LOCK.exists():
+            raise AnabistError(f"{spec.LOCK.name} exists: the table was fixed by the Release 1 milestone "
+                               "and its limits do not change again")
+        spec.LOCK.write_text(spec.lock_text(spec.load()))
+        print(f"wrote {spec.LOCK}")
+    if args.check and rc:
+        print("specs/hand_analysis.md is not what specs/hand_analysis.py writes: run python -m anabist hand-analysis",
+              file=sys.stderr)
+    return rc
 
 
 def _check(args) -> int:
@@ -66,6 +92,11 @@ def main(argv=None) -> int:
     d.add_argument("--mc", type=int, metavar="N")
     d.add_argument("-q", "--quiet", action="store_true")
     d.set_defaults(func=_datasheet)
+    h = sub.add_parser("hand-analysis", help="regenerate specs/hand_analysis.md (Release 1 milestone)")
+    h.add_argument("--check", action="store_true", help="only check that the committed file is up to date")
+    h.add_argument("--freeze", action="store_true",
+                   help="the milestone's one-time step: write specs/table.lock, pinning every limit")
+    h.set_defaults(func=_hand)
     c = sub.add_parser("check", help="check the kit and the tools")
     c.set_defaults(func=_check)
     args = ap.parse_args(argv)

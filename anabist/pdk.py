@@ -82,24 +82,34 @@ def check(tools=("ngspice", "magic", "netgen")) -> dict[str, str]:
     return found
 
 
-def model_param(relpath: str, name: str) -> tuple[float, str]:
+def model_param(relpath: str, name: str, after: str | None = None) -> tuple[float, str]:
     """Nominal value of ``name`` as the kit's model file defines it, and where.
 
-    ``relpath`` is below libs.tech/combined (e.g. ``continuous/models_global.spice``). The
-    statistical terms (``MC_PR_SWITCH*...``) are dropped and ``corner_factor`` is 0, i.e.
-    the nominal corner. Returns (value, "file:line") for citing in a hand analysis.
+    ``relpath`` is below libs.tech/combined (e.g. ``continuous/models_global.spice``);
+    ``after`` (a regex) starts the search at the first line matching it (e.g. the device's
+    ``.subckt``). Statistical terms (``MC_PR_SWITCH*...``) are dropped, ``corner_factor`` is 0
+    and the oxide ratios are 1: the nominal corner. Returns (value, "file:line") for citing.
     """
     path = kit() / "libs.tech" / "combined" / relpath
     if not path.is_file():
         raise AnabistError(f"{path}: model file missing from the kit")
+    nominal = {"corner_factor": 0.0, "sw_func_tox_lv_ratio": 1.0, "sw_func_tox_hv_ratio": 1.0}
+    started = after is None
     for n, line in enumerate(path.read_text().splitlines(), start=1):
-        m = re.match(rf"^\s*(?:\.param|\+)\s+{re.escape(name)}\s*=\s*([^;]*)", line)
+        if not started:
+            started = re.search(after, line) is not None
+            continue
+        m = re.match(rf"^\s*(?:\.param|\+)\s+(?:.*\s)?{re.escape(name)}\s*=\s*(\{{[^}}]*\}}|'[^']*'|[^\s;]+)"
+                     rf"(.*)$", line)
         if not m:
             continue
-        expr = re.split(r"\s\+\s*\w*mc_factor\s*\*", m.group(1))[0].strip().strip("{}")
+        expr = m.group(1).strip("{}'")
+        rest = m.group(2)
+        if not m.group(1).startswith(("{", "'")) and re.match(r"\s*\+\s*\w*mc_factor", rest) is None:
+            expr = m.group(1)
         try:
-            value = float(eval(expr, {"__builtins__": {}}, {"corner_factor": 0.0}))  # noqa: S307
+            value = float(eval(expr, {"__builtins__": {}}, nominal))  # noqa: S307
         except Exception:
-            raise AnabistError(f"{path.name}:{n}: cannot read {name} from '{m.group(1).strip()}'") from None
+            raise AnabistError(f"{path.name}:{n}: cannot read {name} from '{m.group(1)}'") from None
         return value, f"libs.tech/combined/{relpath}:{n}"
     raise AnabistError(f"{path.name}: no parameter {name}")

@@ -219,3 +219,86 @@ def check(rows: list[Row], measurements: list[Measurement], title: str = "") -> 
             raise AnabistError(f"measurement for row '{m.row}', which is not in {TABLE.name} for this block")
         by_id[m.row].measurements.append(m)
     return Report(title, list(by_id.values()))
+
+
+# ---------------------------------------------------------------- the fixed table (Release 1 milestone)
+LOCK = SPECS / "table.lock"
+
+
+def lock_text(rows: dict[str, Row]) -> str:
+    """The lock: every row's id, bound, limit and unit, and a digest of those lines."""
+    import hashlib
+    body = [f"{r.id},{r.bound},{'' if r.bound == 'note' else repr(r.limit)},{r.unit}" for r in rows.values()]
+    digest = hashlib.sha256("\n".join(body).encode()).hexdigest()
+    return ("# Fixed limits of specs/table.csv, written once by the Release 1 milestone (issue 5).\n"
+            "# A limit changes only with a new milestone; tests/test_specs.py fails otherwise.\n"
+            "# id,bound,limit,unit\n" + "\n".join(body) + f"\nsha256 {digest}\n")
+
+
+def check_lock(rows: dict[str, Row], lock: Path = LOCK) -> list[str]:
+    """Problems with the table against the lock: a pinned row removed or its limit, bound or
+    unit changed, or the lock itself edited. Rows added after the lock are not pinned."""
+    import hashlib
+    text = lock.read_text().splitlines()
+    body = [ln for ln in text if ln and not ln.startswith(("#", "sha256 "))]
+    sha = next((ln.split()[1] for ln in text if ln.startswith("sha256 ")), "")
+    problems = []
+    if hashlib.sha256("\n".join(body).encode()).hexdigest() != sha:
+        problems.append(f"{lock.name} was edited by hand (its digest does not match)")
+    for ln in body:
+        rid, bound, limit, unit = ln.split(",")
+        r = rows.get(rid)
+        if r is None:
+            problems.append(f"{rid}: pinned row removed from the table")
+            continue
+        now = f"{r.bound},{'' if r.bound == 'note' else repr(r.limit)},{r.unit}"
+        if now != f"{bound},{limit},{unit}":
+            problems.append(f"{rid}: fixed at {bound} {limit} {unit}, the table now says {now.replace(',', ' ')}")
+    return problems
+
+
+# ---------------------------------------------------------------- release summary (README)
+PRE_LAYOUT = ("schematic",)
+POST_LAYOUT = ("pex_c", "pex_rc", "layout")
+
+
+def release_table(reports: list[Report], release: str) -> str:
+    """Markdown: every row of ``release`` graded in ``reports``, with the brief's figure, the
+    fixed limit, and the worst measurement before layout (schematic, every corner and the
+    Monte Carlo) and after it (C and RC extraction, and the layout's own rows)."""
+    head = ["row", "parameter", "brief", "limit", "unit", "schematic worst (corners + MC)",
+            "post-layout worst (C, RC)", "status"]
+    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+
+    def worst(v: Verdict, views) -> str:
+        ms = [m for m in v.measurements if m.view in views]
+        if not ms:
+            return "-"
+        bad = [m for m in ms if not m.valid]
+        if bad:
+            return "not measured"
+        if v.row.bound == "note":
+            w = max(ms, key=lambda m: abs(m.value))
+        else:
+            w = min(ms, key=lambda m: v.row.margin(m.value))
+        return f"{_fmt(w.value)} ({w.corner if w.corner != w.view else w.view})"
+
+    for rep in reports:
+        for v in rep.verdicts:
+            r = v.row
+            if r.release != release:
+                continue
+            cells = [r.id, r.parameter, r.brief or "-", r.limit_text, r.unit, worst(v, PRE_LAYOUT),
+                     worst(v, POST_LAYOUT), v.status]
+            out.append("| " + " | ".join(c.replace("|", "\\|") for c in cells) + " |")
+    return "\n".join(out)
+
+
+def replace_between(text: str, tag: str, body: str) -> str:
+    """Replace what lies between ``<!-- tag:begin -->`` and ``<!-- tag:end -->``."""
+    begin, end = f"<!-- {tag}:begin -->", f"<!-- {tag}:end -->"
+    if begin not in text or end not in text:
+        raise AnabistError(f"no '{begin}' ... '{end}' markers to write the {tag} table between")
+    a = text.index(begin) + len(begin)
+    b = text.index(end)
+    return text[:a] + "\n" + body.rstrip() + "\n" + text[b:]

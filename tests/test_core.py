@@ -106,26 +106,7 @@ def test_fixed_seed_repeats_exactly(runs, tmp_path):
     assert np.all(np.abs(dvt) < 0.1) and np.all(dvt != 0)   # mismatch is drawn, and plausible
 
 
-# ---------------------------------------------------------------- the specification table
-BRIEF_ROWS = {  # id: brief figure; a brief row is never removed and its figure never changes
-    "cg.ratio_err": "7", "cg.zout": "1", "cg.area": "0.002",
-    "pd.range": "20", "pd.fit_err": "1",
-    "adc.dnl": "0.5", "adc.inl": "1", "adc.enob": "7.3", "adc.bounce": "1", "adc.psrr": "40",
-    "adc.idd": "100", "adc.area": "0.03",
-    "st.gain_err": "1",
-}
-
-
-def test_table_has_every_brief_row_with_its_figure():
-    table = spec.load()
-    for rid, brief in BRIEF_ROWS.items():
-        assert rid in table, f"brief row {rid} removed"
-        assert table[rid].brief == brief, f"{rid}: brief figure changed"
-    assert "3.5 %" in table["st.gain_err"].condition        # thesis figure, printed beside
-    with open(spec.TABLE) as f:
-        assert f.readline().strip() == ",".join(spec.COLUMNS)
-
-
+# ---------------------------------------------------------------- spec checking
 def test_check_reports_worst_case_and_margin():
     rows = [spec.Row("x.gain", "1", "x", "gain", "", "", 15, "dB", "min", ""),
             spec.Row("x.nf", "1", "x", "NF", "", "3", 3, "dB", "max", ""),
@@ -218,3 +199,19 @@ def test_cli_unknown_lab_is_one_line():
     p = subprocess.run([sys.executable, "-m", "anabist", "grade", "99"], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 2 and "Traceback" not in p.stderr
     assert p.stderr.startswith("anabist: no lab '99'") and p.stderr.count("\n") == 1
+
+
+def test_release_table_splits_schematic_and_post_layout_worst():
+    rows = [spec.Row("x.gain", "1", "x", "gain", "", "15", 15, "dB", "min", ""),
+            spec.Row("y.nf", "2", "y", "NF", "", "", 3, "dB", "max", "")]
+    ms = [spec.Measurement("x.gain", 18, "tt"), spec.Measurement("x.gain", 16.5, "ss"),
+          spec.Measurement("x.gain", 17, "mc(30)"), spec.Measurement("x.gain", 15.5, "ss", "pex_rc"),
+          spec.Measurement("y.nf", 2.0, "tt")]
+    text = spec.release_table([spec.check(rows, ms, "t")], "1")
+    line = next(ln for ln in text.splitlines() if ln.startswith("| x.gain"))
+    assert "| 15 | >= 15 | dB | 16.5 (ss) | 15.5 (ss) | pass |" in line
+    assert "y.nf" not in text                          # another release's row
+    doc = "a\n<!-- t:begin -->\nold\n<!-- t:end -->\nb\n"
+    assert spec.replace_between(doc, "t", "new") == "a\n<!-- t:begin -->\nnew\n<!-- t:end -->\nb\n"
+    with pytest.raises(AnabistError):
+        spec.replace_between("no markers", "t", "x")

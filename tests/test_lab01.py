@@ -2,14 +2,12 @@
 schematic and both extracted views, the template and every planted fault are rejected by
 the row that should see them, with one-line reasons."""
 
-import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-from anabist import ROOT, lab
+from anabist import lab
+from conftest import grade_sized_template, untouched_template_fails_in_one_line_per_row
 
 LAB = lab.find("01")
 CHK = LAB.module
@@ -85,22 +83,11 @@ def test_hand_analysis_matches_the_schematic(graded):
 
 
 def test_untouched_template_fails_in_one_line_per_row():
-    p = subprocess.run([sys.executable, "-m", "anabist", "grade", "01", "-q", "--design",
-                        "labs/01_current_generator/template"], cwd=ROOT, capture_output=True, text=True)
-    assert p.returncode == 1 and "Traceback" not in p.stdout + p.stderr
-    rows = [ln for ln in p.stdout.splitlines() if ln.startswith("cg.")]
-    assert len(rows) == len(LAB.rows())
-    for ln in rows:
-        assert "FAIL" in ln and "labs/01_current_generator/template/generator.spice: parameter" in ln
+    untouched_template_fails_in_one_line_per_row(LAB, "generator.spice")
 
 
 def test_sized_template_without_layout_names_the_layout_script(tmp_path):
-    d = tmp_path / "mine"
-    shutil.copytree(LAB.folder / "template", d)
-    shutil.copy(LAB.folder / "reference" / "generator.spice", d / "generator.spice")
-    report, _ = LAB.grade(design=d, quiet=True, n=2, tag="test-sized-template")
-    rows = by_row(report)
-    assert not report.passed
+    rows = grade_sized_template(LAB, tmp_path, "generator.spice")
     assert rows["cg.lvs"].worst.detail.endswith("NotImplementedError: draw the cell: place the devices, "
                                                  "wire them and add the six pins (in out m vdd vss ib), "
                                                  "then return the Tcl")

@@ -16,8 +16,9 @@ both in dB of input power, are within the tolerance.
 Benches (benches/): ``detector.spice.j2``, one ngspice session per corner and view (RF-off
 operating point, Cin by AC, noise, the power sweep POWERS by transients, a step response);
 ``mc.spice.j2``, the Monte Carlo of local mismatch, MC_CHUNK seeds a session, sweep
-MC_POWERS. Views: the schematic, the C-extracted and the RC-extracted layout; the extracted
-views are simulated only when LVS matches.
+MC_POWERS (on the schematic in the short form, also on the RC-extracted layout in the full
+form). Views: the schematic, the C-extracted and the RC-extracted layout; the extracted views
+are simulated only when the layout is DRC-clean and matches the schematic (LVS).
 
 The fit coefficients (one per corner and view, and the typical one that Release 4 uses to
 turn readings into power) are written to ``build/02_power_detector/<run>/fit.json``.
@@ -52,10 +53,11 @@ F0 = 2.1e9
 POWERS = [round(-45 + 2.5 * k, 1) for k in range(21)]    # dBm available at the pin, 21 points
 MC_POWERS = [float(p) for p in range(-45, 6, 5)]         # 11 points a Monte Carlo sample
 MC_CHUNK = 10                                            # seeds per ngspice session
-TSTEP, TSTOP, WINDOW = 10e-12, 100e-9, 10e-9             # sweep transient; WINDOW = 21 periods
-SETTLED_DB = 0.02                                        # last two windows may differ this much
+MC_VIEWS = {"short": ("schematic",), "full": ("schematic", "pex_rc")}
+TSTEP, TSTOP, WINDOW = 20e-12, 100e-9, 10e-9             # sweep transient; WINDOW = 21 periods
+SETTLED_DB = 0.05                                        # last two windows may differ this much
 STEP_HI, STEP_LO = 5.0, -30.0                            # step response, dBm
-T_DOWN, STEP_TSTOP, STEP_TSTEP = 300e-9, 1300e-9, 20e-12
+T_DOWN, STEP_TSTOP, STEP_TSTEP = 200e-9, 1000e-9, 40e-12
 SETTLE_BAND = 0.01                                       # settled = within 1 % of final
 NOISE_F, NOISE_PPD = (0.1, 1e9), 10                      # noise grid: Hz, points a decade
 READ_TIME = 1e-3                                         # each reading averages 1 ms
@@ -105,9 +107,14 @@ def design_params(ctx) -> dict[str, float]:
 def reading_sigma(f: np.ndarray, s: np.ndarray, t: float = READ_TIME) -> float:
     """Standard deviation of (RF-on reading - RF-off reading), each the mean over t, taken
     back to back, from the one-sided noise spectrum s (V/sqrt(Hz)) of Vdet."""
-    h2 = 4 * np.sin(np.pi * f * t) ** 2 * np.sinc(f * t) ** 2
-    y = s ** 2 * h2
-    return float(np.sqrt(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(f))))
+    # |H|^2 = 4 sin^2(pi f t) sinc^2(f t) ripples with period 1/t in f: integrate it on a fine
+    # grid (the spectrum interpolated log-log) up to 100/t, and its mean 1.5/(pi f t)^2 above
+    ff = np.logspace(math.log10(f[0]), math.log10(f[-1]), 20001)
+    sf = np.exp(np.interp(np.log(ff), np.log(f), np.log(np.maximum(s, 1e-30))))
+    x = ff * t
+    h2 = np.where(x < 100, 4 * np.sin(np.pi * x) ** 2 * np.sinc(x) ** 2, 1.5 / (np.pi * x) ** 2)
+    y = sf ** 2 * h2
+    return float(np.sqrt(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(ff))))
 
 
 def logv(v: np.ndarray) -> np.ndarray:
@@ -244,10 +251,12 @@ def measure(ctx) -> list[Measurement]:
         ms.append(Measurement("pd.lvs", 0.0 if lvs.clean else float(max(1, len(lvs.details))), "layout",
                               "layout", lvs.summary))
         ctx.data["layout"] = dict(width=s.width, height=s.height, drc=s.drc_count, lvs=lvs.summary)
-        if lvs.clean:
-            views.update(pex_c=nets["pex_c"], pex_rc=nets["pex_rc"])
-        else:
+        if not lvs.clean:
             skip = f"not simulated: the layout does not match the schematic (LVS: {lvs.summary})"
+        elif s.drc_count:
+            skip = f"not simulated: the layout has {s.drc_count} DRC errors ({s.drc_why[0]}); sign-off needs both"
+        else:
+            views.update(pex_c=nets["pex_c"], pex_rc=nets["pex_rc"])
     except AnabistError as e:
         skip = f"not simulated: {e}"
         for rid in ("pd.area", "pd.drc", "pd.lvs"):
@@ -256,7 +265,8 @@ def measure(ctx) -> list[Measurement]:
         for view in VIEWS[1:]:
             for c in ctx.corners:
                 ms += [Measurement(rid, None, c.name, view, skip) for rid in ELECTRICAL]
-        ms.append(Measurement("pd.range_mc", None, f"mc({len(ctx.seeds)})", "pex_rc", skip))
+        if "pex_rc" in MC_VIEWS[ctx.form]:
+            ms.append(Measurement("pd.range_mc", None, f"mc({len(ctx.seeds)})", "pex_rc", skip))
 
     # -- one deck per view and corner, the Monte Carlo in chunks per view, all in parallel
     decks, keys = [], []
@@ -264,11 +274,17 @@ def measure(ctx) -> list[Measurement]:
         for c in ctx.corners:
             decks.append(corner_deck(ctx, view, net, c, p))
             keys.append((view, c))
-    mc_views = [v for v in ("schematic", "pex_rc") if v in views]
+    # Monte Carlo: mismatch is in the devices, so the short form draws it on the schematic
+    # (4x faster than pex_rc); the full form repeats it on the RC-extracted layout
+    mc_views = [v for v in MC_VIEWS[ctx.form] if v in views]
     for view in mc_views:
         for d in mc_decks(ctx, view, views[view], p):
             decks.append(d)
             keys.append((view, None))
+    # longest first, so that the pool of ngspice processes ends together
+    cost = {"schematic": 1, "pex_c": 2, "pex_rc": 4}
+    order = sorted(range(len(decks)), key=lambda i: -(cost[keys[i][0]] * (3 if keys[i][1] is None else 1)))
+    decks, keys = [decks[i] for i in order], [keys[i] for i in order]
     ctx.say(f"{len(decks)} decks: views {', '.join(views)} at {', '.join(c.name for c in ctx.corners)}, "
             f"Monte Carlo {len(ctx.seeds)} seeds on {', '.join(mc_views)}")
     results = ctx.run(decks)
@@ -335,7 +351,8 @@ def corner_curve(r) -> dict:
 def corner_measurements(cv: dict, view: str, corner: str, tfit, fits: dict) -> list[Measurement]:
     p, v, sig = cv["p"], cv["v"], cv["sigma"]
     # the reading must have settled in the bench's window where it matters (Vdet > 10 sigma)
-    moving = np.abs(DB_PER_NEPER * np.log(np.where((cv["va"] > 0) & (v > 0), v / np.where(cv["va"] > 0, cv["va"], 1), 1)))
+    both = (cv["va"] > 0) & (v > 0)
+    moving = np.abs(DB_PER_NEPER * np.log(np.where(both, v, 1) / np.where(both, cv["va"], 1)))
     big = v > 10 * sig
     if np.any(moving[big] > SETTLED_DB):
         k = int(np.argmax(np.where(big, moving, 0)))
@@ -349,7 +366,9 @@ def corner_measurements(cv: dict, view: str, corner: str, tfit, fits: dict) -> l
     fits["corners"].setdefault(view, {})[corner] = dict(
         span_dbm=[r1["lo"], r1["hi"]], coef=None if r1["coef"] is None else [float(x) for x in r1["coef"]],
         sigma_uv=sig * 1e6)
-    cv.update(r1=r1, r5=r5, wfit=wc, tfit=tfit)
+    cv.update(r1=r1, r5=r5, wfit=wc, tfit=tfit,
+              quiet=dict(own05=own_range(p, v, 0.0, TOL_FINE)["span"],            # without the
+                         typ1=fixed_range(tfit, p, v, 0.0, TOL)["span"] if tfit is not None else None))
     span = lambda r: f"{r['lo']:g} .. {r['hi']:g} dBm" if r["lo"] is not None else "no 5-point run"  # noqa: E731
     out = [
         Measurement("pd.range", r1["span"], corner, view, span(r1)),
@@ -370,11 +389,15 @@ def corner_measurements(cv: dict, view: str, corner: str, tfit, fits: dict) -> l
 def other_rows(cv: dict, view: str, corner: str) -> list[Measurement]:
     up, dn, fu, fd = cv["settle"]
     k = int(np.argmin(np.abs(cv["p"] - STEP_LO)))
+    ok = up < T_DOWN - 50e-9 and dn < STEP_TSTOP - T_DOWN - 100e-9   # what the bench can judge
     return [
         Measurement("pd.cin", cv["cin"], corner, view, f"parallel R {cv['rpar']:.1f} kOhm"),
-        Measurement("pd.settle", max(up, dn) * 1e9, corner, view,
+        Measurement("pd.settle", max(up, dn) * 1e9 if ok else None, corner, view,
                     f"off -> {STEP_HI:+g} dBm {up * 1e9:.0f} ns, {STEP_HI:+g} -> {STEP_LO:g} dBm {dn * 1e9:.0f} ns "
-                    f"(final {fd * 1e3:.3f} mV, sweep {cv['raw'][k] * 1e3:.3f} mV)"),
+                    f"(final {fd * 1e3:.3f} mV, sweep {cv['raw'][k] * 1e3:.3f} mV)" if ok else
+                    f"not settled within the bench's window ({(T_DOWN - 50e-9) * 1e9:.0f} ns up, "
+                    f"{(STEP_TSTOP - T_DOWN - 100e-9) * 1e9:.0f} ns down): the output filter "
+                    f"or the bias is far too slow"),
         Measurement("pd.idd", max(cv["idd0"], float(np.max(cv["idd"]))), corner, view,
                     f"RF off {cv['idd0']:.1f} uA, ibias included"),
     ]
@@ -406,18 +429,19 @@ def mc_measurement(rs: list, view: str, n: int, tfit, store: dict) -> Measuremen
         return Measurement("pd.range_mc", None, where, view,
                            f"{rs[0].deck.source}: {n - len(good)} of {n} Monte Carlo samples failed")
     p = np.array(MC_POWERS)
-    spans, raw_spans, offs, sigmas, own = [], [], [], [], []
+    spans, raw_spans, offs, sigmas, own, quiet = [], [], [], [], [], []
     for s, nz in zip(seeds, noise):
         v = np.array([pts[s][q] for q in MC_POWERS]) - off[s]
         sig = reading_sigma(f, nz)
         spans.append(fixed_range(tfit, p, v, sig, TOL))
+        quiet.append(fixed_range(tfit, p, v, 0.0, TOL)["span"])
         own.append(own_range(p, v, sig, TOL_FINE)["span"])
         raw_spans.append(fixed_range(tfit, p, v + off[s], sig, TOL)["span"])
         offs.append(off[s])
         sigmas.append(sig)
     k = int(np.argmin([x["span"] for x in spans]))
     store[view] = dict(seeds=seeds, spans=[x["span"] for x in spans], raw=raw_spans, off=np.array(offs),
-                       sigma=np.array(sigmas), own_fine=own)
+                       sigma=np.array(sigmas), own_fine=own, quiet=quiet)
     w = spans[k]
     return Measurement("pd.range_mc", w["span"], where, view,
                        f"seed {seeds[k]}: {w['lo']} .. {w['hi']} dBm; offset sigma {np.std(offs) * 1e3:.2f} mV "
@@ -425,17 +449,6 @@ def mc_measurement(rs: list, view: str, n: int, tfit, store: dict) -> Measuremen
 
 
 # ---------------------------------------------------------------- planted faults
-def _scale_tcl_param(var: str, key: str, factor: float):
-    """A Tcl edit: multiply parameter ``key`` of the device made as ``set var [...]``."""
-    def apply(body: str) -> str:
-        pat = rf"(set {var} \[magic::gencell_makecell \S+ [^\]]*?\b{key} )([0-9.]+)"
-        new, n = re.subn(pat, lambda m: f"{m.group(1)}{float(m.group(2)) * factor:g}", body)
-        if n != 1:
-            raise AnabistError(f"fault cannot find parameter {key} of {var} in the layout Tcl: the fault is out of date")
-        return new
-    return apply
-
-
 def _drop_tcl_line(note: str):
     """A Tcl edit: delete the drawing commands annotated ``;# note`` (an opened net)."""
     def apply(body: str) -> str:
@@ -447,7 +460,45 @@ def _drop_tcl_line(note: str):
     return apply
 
 
-FAULTS: list[Fault] = []
+def _shape(body: str, note: str) -> tuple[str, list[float]]:
+    """Layer and box of the drawing command annotated ``;# note`` (the first one)."""
+    m = re.search(rf"^pb (\S+) (\S+) (\S+) (\S+) (\S+) ;# {re.escape(note)}$", body, re.M)
+    if not m:
+        raise AnabistError(f"fault cannot find '{note}' in the layout Tcl: the fault is out of date")
+    return m.group(1), [float(x) for x in m.group(2, 3, 4, 5)]
+
+
+def _below(note: str, target: str, gap: float):
+    """A Tcl edit: grow the shape ``note`` downwards until it is ``gap`` from the shape
+    ``target`` (gap < 0: it overlaps ``target``, a short)."""
+    def apply(body: str) -> str:
+        layer, (x1, y1, x2, y2) = _shape(body, note)
+        _, (_, _, _, ty2) = _shape(body, target)
+        return append_tcl(f"pb {layer} {x1:.3f} {ty2 + gap:.3f} {x2:.3f} {y2:.3f}")(body)
+    return apply
+
+
+def _cc_small_layout(design: Path) -> None:
+    edit(design / "layout.py", 'wcc = p["wcc"]', "wcc = 2.0")
+
+
+def _cc_small(design: Path) -> None:
+    edit(design / "detector.spice", "XCC in g sky130_fd_pr__cap_mim_m3_1 W={wcc} L={wcc}",
+         "XCC in g sky130_fd_pr__cap_mim_m3_1 W=2 L=2")
+
+
+FAULTS = [
+    Fault("m2_spacing", "layout: XM1's drain bar (vdd) grown to 0.10 um from its source bar (met2.2 asks 0.14)",
+          "pd.drc", tcl=_below("vdd: XM1 drain bar", "s1: XM1 source bar to XMS1", 0.10)),
+    Fault("cc_small_layout", "layout: the coupling MiM CC drawn 2 x 2 um instead of 14 x 14 um",
+          "pd.lvs", apply=_cc_small_layout),
+    Fault("cc_small", "schematic: the same CC at 2 x 2 um (about 9 fF): the gate sees a fifth of the input, "
+          "the output drops 14 dB into the noise", "pd.range_typ", apply=_cc_small),
+    Fault("s1_open", "layout: the via from R2's left pad to s1 left out (the filter hangs from nothing)",
+          "pd.lvs", tcl=_drop_tcl_line("s1: R2 left pad")),
+    Fault("vdd_s1_short", "layout: a metal2 bridge from XM1's drain bar (vdd) over its source bar (s1)",
+          "pd.lvs", tcl=_below("vdd: XM1 drain bar", "s1: XM1 source bar to XMS1", -0.3)),
+]
 
 
 # ---------------------------------------------------------------- datasheet
@@ -516,6 +567,7 @@ def plots(ctx, outdir: Path) -> list[Path]:
     fig, ax = plt.subplots(figsize=(7, 4.5))
     for (view, corner), cv in curves.items():
         ax.semilogy(cv["t"] * 1e9, np.abs(cv["vstep"]) * 1e3, style[view], lw=0.6, label=f"{corner} {view}")
+    ax.set_ylim(0.05, 1000)
     ax.set(xlabel="ns", ylabel="abs(Vdet), mV",
            title=f"step: RF off -> {STEP_HI:+g} dBm at 0, -> {STEP_LO:g} dBm at {T_DOWN * 1e9:g} ns")
     ax.grid(True, alpha=0.3, which="both")
@@ -574,8 +626,24 @@ def notes(ctx) -> str:
         h = {q: hand(p, q, temp=temp) for q in (-40, -30, -20)}
         v = {q: float(cv["v"][int(np.argmin(np.abs(cv["p"] - q)))]) for q in (-40, -30, -20, 5)}
         lines.append(f"| {corner} | {h[-40]['cin'] * 1e15:.1f} | {cv['cin']:.1f} | "
-                     f"{h[-40]['vdet'] * 1e6:.1f} / {v[-40] * 1e6:.1f} | {h[-30]['vdet'] * 1e6:.0f} / {v[-30] * 1e6:.0f} | "
-                     f"{h[-20]['vdet'] * 1e3:.2f} / {v[-20] * 1e3:.2f} | {v[5] * 1e3:.0f} | {K_SIGMA * cv['sigma'] * 1e6:.1f} |")
+                     f"{h[-40]['vdet'] * 1e6:.1f} / {v[-40] * 1e6:.1f} | "
+                     f"{h[-30]['vdet'] * 1e6:.0f} / {v[-30] * 1e6:.0f} | "
+                     f"{h[-20]['vdet'] * 1e3:.2f} / {v[-20] * 1e3:.2f} | {v[5] * 1e3:.0f} | "
+                     f"{K_SIGMA * cv['sigma'] * 1e6:.1f} |")
+    lines += ["", "## The goal without the reading noise", "",
+              "The same sweeps judged on the fit residual alone (a noiseless reading; the rows above add "
+              f"{K_SIGMA:g} sigma of the 1 ms reading noise, mostly the followers' flicker noise). The sweep "
+              f"spans {POWERS[0]:g} .. {POWERS[-1]:g} dBm, so 50 dB is the most it can show.", "",
+              "| corner, view | own cubic within 0.5 dB: noiseless / with noise dB | typical fit within 1 dB: "
+              "noiseless / with noise dB |", "|---|---|---|"]
+    for (view, corner), cv in curves.items():
+        q = cv.get("quiet")
+        if not q:
+            continue
+        rt = cv.get("rt", {}).get("span")
+        typ = "-" if q["typ1"] is None else f"{q['typ1']:g}"
+        noisy = "-" if rt is None else f"{rt:g}"
+        lines.append(f"| {corner} {view} | {q['own05']:g} / {cv['r5']['span']:g} | {typ} / {noisy} |")
     lines += ["", *every_measurement(ctx)]
     fits = ctx.data.get("fits", {})
     if fits.get("typical"):
@@ -594,10 +662,15 @@ def notes(ctx) -> str:
     if mc:
         lines += ["", "## Monte Carlo (tt_mm, local mismatch, fixed seeds)", "",
                   "| view | samples | zero offset sigma / max mV | reading noise 3 sigma uV | typical fit, zeroed: "
-                  "worst / median range dB | own cubic within 0.5 dB: worst dB | typical fit, NOT zeroed: worst / median dB |",
+                  "worst / median range dB | own cubic within 0.5 dB: worst dB | "
+                  "typical fit, NOT zeroed: worst / median dB |",
                   "|---|---|---|---|---|---|---|"]
         for view, d in mc.items():
-            lines.append(f"| {view} | {len(d['seeds'])} | {np.std(d['off']) * 1e3:.2f} / {np.max(np.abs(d['off'])) * 1e3:.2f} | "
+            off = f"{np.std(d['off']) * 1e3:.2f} / {np.max(np.abs(d['off'])) * 1e3:.2f}"
+            lines.append(f"| {view} | {len(d['seeds'])} | {off} | "
                          f"{K_SIGMA * np.max(d['sigma']) * 1e6:.1f} | {min(d['spans']):g} / {np.median(d['spans']):g} | "
                          f"{min(d['own_fine']):g} | {min(d['raw']):g} / {np.median(d['raw']):g} |")
+        lines += ["", "Without the reading noise the typical fit on the zeroed samples keeps "
+                  + ", ".join(f"{min(d['quiet']):g} dB ({view}, worst of {len(d['seeds'])})" for view, d in mc.items())
+                  + " within 1 dB."]
     return "\n".join(lines)

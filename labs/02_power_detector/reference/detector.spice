@@ -18,7 +18,7 @@
 .param wcc=14 lrb=23
 .param wf=8 nf=4 lf=0.15
 .param ws=2 ls=4 lrs=10
-.param wc1=16 wc2=16 lr2=23
+.param wc1=13 wc2=13 lr2=45
 .param lrt=40 wd=10 nfd=4 ld=0.5 wcb=10
 * ---- Bias: current into ib (ideal, bench only; the same at every corner)
 .param ibias=2u

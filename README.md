@@ -37,6 +37,51 @@ jinja2, matplotlib, pytest, all served by PyPI: no package stands in for another
 Per lab: `make lna`, `make lab01`, `make lab02`; `make mc LAB=01 N=500` (Monte Carlo),
 `make full LAB=01` (all 45 corners), `make datasheets`.
 
+## Release 1: hand analysis, the LNA under test, Lab 1 and Lab 2
+
+The specification table was confirmed row by row from hand analysis at the Release 1
+milestone (`python -m anabist hand-analysis` regenerates `specs/hand_analysis.md`; every row
+says *confirmed* or *revised* and why) and is now fixed: `specs/table.lock` pins every limit
+and `tests/test_specs.py` fails if one changes. The brief's figure stays beside each limit.
+
+Measured on the reference designs, short form (tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V
+-40 C, plus 30 fixed-seed mismatch samples at tt_mm); the worst case of each row, before
+layout and after extraction. Written by `python -m anabist datasheet all` (do not edit by hand):
+
+<!-- release-1:begin -->
+| row | parameter | brief | limit | unit | schematic worst (corners + MC) | post-layout worst (C, RC) | status |
+|---|---|---|---|---|---|---|---|
+| lna.s21 | S21 | - | >= 15 | dB | 18.18 (ss_1v62_125C) | - | pass |
+| lna.s11 | S11 | - | <= -10 | dB | -19.23 (ss_1v62_125C) | - | pass |
+| lna.nf | noise figure | - | <= 3 | dB | 0.8245 (ss_1v62_125C) | - | pass |
+| lna.p1db | input P1dB | - | noted | dBm | -15.3 (ff_1v98_m40C) | - | noted |
+| lna.power | supply power | - | noted | mW | 13.56 (ff_1v98_m40C) | - | noted |
+| lna.zgate | \|Zgate\| | - | noted | Ohm | 129.2 (ss_1v62_125C) | - | noted |
+| lna.zgate_phase | max \|phase(Zgate)\| | - | noted | deg | 18.03 (ss_1v62_125C) | - | noted |
+| cg.ratio_err | im/itest error | 7 | <= 7 | % | 0.8579 (ss_1v62_125C) | 1.298 (ss_1v62_125C) | pass |
+| cg.zout | \|Zout\| | 1 | >= 1 | kOhm | 3.788 (ff_1v98_m40C) | 3.356 (ff_1v98_m40C) | pass |
+| cg.area | area | 0.002 | <= 0.002 | mm2 | - | 0.0004724 (layout) | pass |
+| cg.gtest | gtest = itest/vtest | - | >= 0.5 | mS | 0.6914 (ss_1v62_125C) | 0.6274 (ss_1v62_125C) | pass |
+| cg.idd | supply current | - | <= 1 | mA | 0.602 (ff_1v98_m40C) | 0.6208 (ff_1v98_m40C) | pass |
+| cg.headroom | supply headroom | - | >= 0.1 | V | 0.375 (ss_1v62_125C) | 0.4 (ss_1v62_125C) | pass |
+| cg.lna_ds11 | LNA S11 change | - | <= -20 | dB | -30.16 (ss_1v62_125C) | -29.11 (ss_1v62_125C) | pass |
+| cg.lna_ds21 | LNA S21 change | - | <= 0.2 | dB | 0.0663 (ss_1v62_125C) | 0.0661 (ss_1v62_125C) | pass |
+| cg.ratio_mc | im/itest error (Monte Carlo) | - | <= 7 | % | 1.238 (mc(30)) | 1.548 (mc(30)) | pass |
+| cg.drc | DRC errors | - | <= 0 | count | - | 0 (layout) | pass |
+| cg.lvs | LVS mismatches | - | <= 0 | count | - | 0 (layout) | pass |
+| pd.range | input range | 20 | >= 20 | dB | 35 (tt_1v80_27C) | 35 (tt_1v80_27C) | pass |
+| pd.fit_err | fit residual | 1 | <= 1 | dB | 0.08342 (ss_1v62_125C) | 0.08835 (ss_1v62_125C) | pass |
+| pd.range_fine | input range within 0.5 dB | - | >= 30 | dB | 32.5 (tt_1v80_27C) | 30 (ss_1v62_125C) | pass |
+| pd.range_typ | input range with one typical fit | - | >= 30 | dB | 30 (ss_1v62_125C) | 30 (ss_1v62_125C) | pass |
+| pd.range_mc | input range over mismatch | - | >= 30 | dB | 35 (mc(30)) | - | pass |
+| pd.cin | input capacitance | - | <= 50 | fF | 29.59 (ff_1v98_m40C) | 42.86 (ff_1v98_m40C) | pass |
+| pd.settle | settling time | - | <= 1000 | ns | 462.6 (ss_1v62_125C) | 510.9 (ss_1v62_125C) | pass |
+| pd.idd | supply current | - | <= 100 | uA | 51.45 (ff_1v98_m40C) | 51.33 (ff_1v98_m40C) | pass |
+| pd.area | area | - | <= 0.004 | mm2 | - | 0.003664 (layout) | pass |
+| pd.drc | DRC errors | - | <= 0 | count | - | 0 (layout) | pass |
+| pd.lvs | LVS mismatches | - | <= 0 | count | - | 0 (layout) | pass |
+<!-- release-1:end -->
+
 ## For students
 
 ```

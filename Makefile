@@ -3,17 +3,17 @@ PYTHON ?= python3
 LAB    ?= all
 N      ?= 200
 
-.PHONY: help setup check test grade mc full datasheets hand-analysis lna lab01 lab02 clean
+.PHONY: help setup check test grade mc full datasheets hand-analysis lna lab01 lab02 lab03 clean
 
 help:
-	@echo "make setup        install the Python packages, check ngspice 45, Magic 8.3, netgen and sky130A"
+	@echo "make setup        install the Python packages, check ngspice 45, Magic 8.3, netgen, Yosys and sky130A"
 	@echo "make test         the test suite (short form of every lab, planted faults, core)"
 	@echo "make grade        grade every landed lab's reference (short form), print the spec tables"
 	@echo "make mc LAB=01 N=500   Monte Carlo with N seeds"
 	@echo "make full LAB=01  every corner (5 processes x 3 supplies x 3 temperatures) and 200 seeds"
 	@echo "make datasheets   regenerate labs/*/datasheet.md, the plots in build/ and the README's Release 1 table"
 	@echo "make hand-analysis  regenerate specs/hand_analysis.md (the Release 1 milestone's analysis)"
-	@echo "make lna | lab01 | lab02   grade one lab"
+	@echo "make lna | lab01 | lab02 | lab03   grade one lab"
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -46,6 +46,8 @@ lab01:
 	$(PYTHON) -m anabist grade 01
 lab02:
 	$(PYTHON) -m anabist grade 02
+lab03:
+	$(PYTHON) -m anabist grade 03
 
 clean:
 	rm -rf build .pytest_cache

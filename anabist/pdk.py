@@ -16,6 +16,7 @@ NEEDS = {  # tool -> (version command, regex, required version prefix)
     "ngspice": (["ngspice", "-v"], r"ngspice-(\d+)", "45"),
     "magic": (["magic", "--version"], r"^(\d+\.\d+)", "8.3"),
     "netgen": (["netgen", "-batch", "quit"], r"Netgen (\d+\.\d+)", "1.5"),
+    "yosys": (["yosys", "-V"], r"Yosys (\d+\.\d+)", "0."),      # maps the SAR logic (Lab 3)
 }
 
 
@@ -74,7 +75,7 @@ def tool_version(tool: str) -> str:
     return m.group(1)
 
 
-def check(tools=("ngspice", "magic", "netgen")) -> dict[str, str]:
+def check(tools=tuple(NEEDS)) -> dict[str, str]:
     """Check the kit and the tools; return {name: version}."""
     found = {PDK_NAME: str(kit())}
     for t in tools:

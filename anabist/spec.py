@@ -187,9 +187,13 @@ class Report:
                      f"({sum(v.passed for v in self.verdicts)}/{len(self.verdicts)} rows)")
         return "\n".join(lines)
 
-    def markdown(self, views=("schematic", "pex_c", "pex_rc", "layout")) -> str:
-        """One row per spec row: limit, brief, measured range per view, worst and margin."""
-        present = [vw for vw in views if any(m.view == vw for v in self.verdicts for m in v.measurements)]
+    VIEWS = ("schematic", "pex_c", "pex_rc", "layout")    # the usual views, in this order
+
+    def markdown(self) -> str:
+        """One row per spec row: limit, brief, measured range per view (the usual views first,
+        then any other a lab measures, e.g. an estimate), worst and margin."""
+        seen = list(dict.fromkeys(m.view for v in self.verdicts for m in v.measurements if m.view != "-"))
+        present = [vw for vw in self.VIEWS if vw in seen] + [vw for vw in seen if vw not in self.VIEWS]
         head = ["row", "parameter", "condition", "brief", "limit", "unit"] + \
                [f"{vw} (min..max)" for vw in present] + ["worst", "margin", "status"]
         out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]

@@ -11,7 +11,7 @@ after parasitic extraction.
 ## Two commands (a fresh machine of the `chip` kind)
 
 ```
-make setup     # installs the Python packages (requirements.txt); checks ngspice 45, Magic 8.3, netgen, sky130A
+make setup     # installs the Python packages (requirements.txt); checks ngspice 45, Magic 8.3, netgen, Yosys, sky130A
 make test      # the test suite: every lab's short form, its layout checks and planted faults, and the core
 ```
 
@@ -33,8 +33,9 @@ jinja2, matplotlib, pytest, all served by PyPI: no package stands in for another
 | 00 | `labs/00_lna_cut` | the circuit under test: a 2.1 GHz cascode LNA (S21, S11, NF, P1dB, Zgate) |
 | 01 | `labs/01_current_generator` | RF test-current generator with a matched-capacitor divider |
 | 02 | `labs/02_power_detector` | RF power detector: DC output vs input power at 2.1 GHz |
+| 03 | `labs/03_sar_adc` | 8-bit 1 MS/s SAR ADC: MiM DAC, StrongARM, sky130_fd_sc_hd logic on its own supply |
 
-Per lab: `make lna`, `make lab01`, `make lab02`; `make mc LAB=01 N=500` (Monte Carlo),
+Per lab: `make lna`, `make lab01`, `make lab02`, `make lab03`; `make mc LAB=01 N=500` (Monte Carlo),
 `make full LAB=01` (all 45 corners), `make datasheets`.
 
 ## Release 1: hand analysis, the LNA under test, Lab 1 and Lab 2

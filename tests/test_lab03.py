@@ -158,6 +158,10 @@ def test_reference_figures_are_physical(graded):
         assert 0.05e-3 < cv["sigma"] < 2.6e-3, name                     # the hand analysis' budget
         assert abs(cv["kick_res"]) < 0.1, name
     assert 0.5e-3 < d["offset"]["sigma"] < 20e-3
+    # the switch is tracked at its own worst corner too (cold, slow, low supply), where the
+    # first reference's transmission gate left 11 LSB
+    assert set(d["track"]) == {c.name for c in ctx.corners} | {"ss_1v62_m40C"}
+    assert max(d["track"]["ss_1v62_m40C"]) < 0.25
     for name, tv in d["trains"].items():
         # the transistor-level logic and its XSPICE model agree, and the levels are the DAC's
         assert list(tv["codes"]) == list(tv["xcodes"]), name

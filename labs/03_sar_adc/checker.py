@@ -85,6 +85,9 @@ NOISE_F = (1e3, 1e11)          # .noise grid, Hz
 NOISECHECK = dict(tclk=10e-9, lead=0.1e-9, ncyc=200, k=(-1.5, -0.5, 0.0, 0.5, 1.5), tstep="0.05n")
 TRACK_TOL_LSB = 0.5            # gate: the switch must track a full-scale step to this
 TRACK_CASES = ((0, 0.5), (255, 0.5), (255, 0.05), (0, 0.95))   # previous code, input / VREF
+# The switch's worst corner is cold and slow at the lowest supply (highest threshold, least
+# gate drive), not the short form's ss/1.62 V/125 C: the tracking bench always runs there too.
+TRACK_EXTRA = (corners_mod.Corner("ss", 1.62, -40),)
 DECISION_TOL_LSB = 0.25        # a decision against a residue larger than this is wrong
 
 BRIEF_A = 2.8e-2               # the brief's MiM matching, 2.8 %.um (sigma of a unit = A / side)
@@ -349,21 +352,26 @@ def area_mm2(p: dict, netlist: Path) -> tuple[float, str]:
     dac = (side * (p["wu"] + 0.84)) ** 2
     text = re.sub(r"\n\+", " ", netlist.read_text())
     names = {**p, "max": max, "min": min, "sqrt": math.sqrt}
-    dev = 0.0
+    dev = mim = 0.0
     bodies = subckt_bodies(text)
     counts = {"sar_analog": 1, "sar_comp": 1}     # sar_comp appears once, inside sar_analog
     for sub in counts:
         for line in bodies[sub][1]:
-            if "fet_01v8" not in line:
+            if "fet_01v8" not in line and "cap_mim" not in line:
                 continue
             kv = dict(re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line))
             w = eval(kv.get("W", "1").strip("{}"), {"__builtins__": {}}, names)  # noqa: S307
             length = eval(kv.get("L", "0.15").strip("{}"), {"__builtins__": {}}, names)  # noqa: S307
-            dev += (w + 1.0) * (length + 1.2)
+            m = eval(kv.get("m", "1").strip("{}"), {"__builtins__": {}}, names)  # noqa: S307
+            if "cap_mim" in line:      # outside the array (a bootstrap capacitor): plate + 0.84 um
+                mim += m * (w + 0.84) * (length + 0.84)
+            else:
+                dev += m * (w + 1.0) * (length + 1.2)
+    dev += mim
     logic = liberty_area() / 0.7
     total = (dac + dev + logic) * 1.3
     return total * 1e-6, (f"array {dac:.0f} um2 ({side}x{side} units at {p['wu'] + 0.84:.2f} um), "
-                           f"transistors {dev:.0f} um2, logic {logic:.0f} um2, +30 % routing")
+                           f"transistors and other MiMs {dev:.0f} um2, logic {logic:.0f} um2, +30 % routing")
 
 
 def liberty_area() -> float:
@@ -409,6 +417,10 @@ def dac_decks(ctx) -> list[Deck]:
         text = ctx.bench("dac.spice.j2", **_common(ctx, c), bits=bits, ctop=DAC_CTOP, freq=1e6, seeds=seeds)
         out.append(Deck(name, text, source=ctx.src("sar_adc.spice"), expects=tuple(f"w_{b}" for b in bits)))
     return out
+
+
+def track_corners(ctx) -> list:
+    return list(ctx.corners) + [c for c in TRACK_EXTRA if c.name not in {k.name for k in ctx.corners}]
 
 
 def track_deck(ctx, corner) -> Deck:
@@ -487,10 +499,10 @@ def measure(ctx) -> list[Measurement]:
     # ---------------- stage 1: comparator, offset, weights, tracking
     # longest first: on two cores the last deck to start decides the wall time
     decks = offset_decks(ctx) + [comparator_deck(ctx, c) for c in ctx.corners] + \
-            [track_deck(ctx, c) for c in ctx.corners] + dac_decks(ctx) + \
+            [track_deck(ctx, c) for c in track_corners(ctx)] + dac_decks(ctx) + \
             [convert_deck(ctx, f"locate_{c.name}", c, "xspice", vins=carry_inputs(c, CARRIES[ctx.form]))
              for c in ctx.corners]
-    ctx.say(f"stage 1: {len(decks)} decks (comparator and tracking at {', '.join(c.name for c in ctx.corners)}; "
+    ctx.say(f"stage 1: {len(decks)} decks (comparator and tracking at {', '.join(c.name for c in track_corners(ctx))}; "
             f"offset and weights over {len(ctx.seeds)} seeds)")
     res = {r.deck.name: r for r in ctx.run(decks)}
     gate: list[str] = []
@@ -586,7 +598,7 @@ def measure(ctx) -> list[Measurement]:
 
     # tracking
     trk = data.setdefault("track", {})
-    for c in ctx.corners:
+    for c in track_corners(ctx):
         r = res[f"track_{c.name}"]
         if not r.ok:
             put("adc.track", None, c.name, detail=r.error)
@@ -811,8 +823,7 @@ def _shrink_tail(design: Path) -> None:
 
 
 def _small_switch(design: Path) -> None:
-    scale_param(design / "sar_adc.spice", "wsn", 1 / 16)
-    scale_param(design / "sar_adc.spice", "wsp", 1 / 16)
+    scale_param(design / "sar_adc.spice", "wsn", 1 / 16)          # 8 um -> 0.5 um
 
 
 FAULTS = [
@@ -820,8 +831,8 @@ FAULTS = [
           "misses a code", "adc.dnl", apply=_open_msb_unit),
     Fault("comp_tail_shrunk", "comparator tail 0.42/15 um instead of 2/0.15 um: too slow to resolve small "
           "inputs in its slot at ss 1.62 V 125 C", "adc.tdec", apply=_shrink_tail),
-    Fault("switch_mis_sized", "sampling switch at 1/16 of its width: it cannot track a full-scale step in "
-          "one clock period", "adc.track", apply=_small_switch),
+    Fault("switch_mis_sized", "sampling switch at 1/16 of its width (0.5 um): at ss 1.62 V 125 C it cannot "
+          "track a full-scale step in one clock period", "adc.track", apply=_small_switch),
 ]
 
 

@@ -29,10 +29,12 @@ VCM vcm 0 PWL({% for t, v in noise.pwl %}{{ '%.6g' % t }} {{ '%.7g' % v }} {% en
 VCM vcm 0 DC {{ vcm }}
 {% endif %}
 
-* the clock starts one period early: the comparator decides once (so that its output is a
-* logic level) while the logic is held in reset; the first counted rising edge is at t0
+* reset holds the logic in its spare cycle (smp = 0: the bootstrap capacitor charges, the
+* comparator, clocked low, decides once so that cmp is a logic level); the clock's first
+* rising edge, at t0 - tclk, starts conversion 0 with its sampling cycle; the first
+* counted rising edge (the end of sampling) is at t0
 VCLK clk 0 PULSE(0 {vdd} {{ t0 - tclk }} 0.2n 0.2n {{ tclk / 2 - 0.2e-9 }} {{ tclk }})
-VRST rstn 0 PWL(0 0 {{ t0 - tclk / 4 }} 0 {{ t0 - tclk / 4 + 1e-9 }} {vdd})
+VRST rstn 0 PWL(0 0 {{ t0 - tclk * 5 / 4 }} 0 {{ t0 - tclk * 5 / 4 + 1e-9 }} {vdd})
 {% if vin_sine %}
 VIN vin 0 SIN({{ vin_sine.vo }} {{ vin_sine.va }} {{ vin_sine.freq }} {{ vin_sine.td }} 0 {{ vin_sine.phase }})
 {% else %}

@@ -5,6 +5,8 @@
 //               trial bit (8-i-1) to 1
 //   cycle 9   : spare: eoc = 1 and c holds the result (d = c); the rising edge that
 //               ends it restarts
+// Reset puts the logic in cycle 9 (smp = 0: the switch holds, so the bootstrap capacitor
+// charges); the first rising edge after reset starts a conversion with its sampling cycle.
 // cmp = 1 when the top plate is above vcm, i.e. vin is above the trial level: keep the bit.
 // The DAC drives the bottom plate of bit k to VREF when c[k] = 0 (inverting drivers).
 module sar_logic (
@@ -21,7 +23,7 @@ module sar_logic (
 
     always @(posedge clk or negedge rstn) begin
         if (!rstn) begin
-            st <= 10'b00_0000_0001;
+            st <= 10'b10_0000_0000;
             c  <= 8'h80;
         end else begin
             st <= {st[8:0], st[9]};

@@ -7,7 +7,7 @@
 * MiM capacitors; the bottom plates are driven between VREF and AVSS by inverters that take
 * the trial code from the logic (bottom plate of bit k at VREF when code bit k is 0); the
 * top plate is compared with VCM by a StrongARM comparator followed by an SR latch.
-*   sampling (1 cycle): top plate tracks vin through a transmission gate, trial code 0x80
+*   sampling (1 cycle): top plate tracks vin through the bootstrapped switch, trial code 0x80
 *   bit k (8 cycles):   the comparator fires on the falling clock edge; the logic stores
 *                       the decision on the next rising edge and sets the next trial bit
 *   spare (1 cycle):    eoc = 1: d7..d0 (the logic's code register) hold the result
@@ -18,7 +18,7 @@
 * ---- widths of the MSB (the others scaled by the bit weight, 0.42 um at least)
 .param wu=2.6
 .param wtail=2 ltail=0.15 win=4 lin=0.5 wln=2 wlp=4 llat=0.5 wrst=1
-.param wsn=16 wsp=32 lsw=0.15
+.param wsn=8 lsw=0.15 wcb=10
 .param wdn=16 wdp=32
 
 * ---------------------------------------------------------------- capacitor array
@@ -69,21 +69,29 @@ XL2P2 qb q l2 avdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends sar_comp
 
 * ---------------------------------------------------------------- analog front end
-* vin -> transmission gate -> top (sampling while smp = 1); bottom-plate drivers between
+* vin -> bootstrapped nfet switch -> top (sampling while smp = 1); bottom-plate drivers between
 * vref and avss (inverters: bottom plate of bit k at vref while c_k = 0; the dummy at vref);
 * the comparator evaluates while clk is low (clkc = nor(clk, smp)); cmp to the logic.
-* The comparator and its clock inverter run on avdd/avss, the switch's gate drivers on vref:
+* The comparator and its clock inverter run on avdd/avss, the switch's bootstrap on vref:
 * the digital supply reaches the analog part only through the logic levels of smp, c0..c7, cmp.
 .subckt sar_analog vin vref vcm clk smp c0 c1 c2 c3 c4 c5 c6 c7 cmp top avdd avss
-* sampling switch and its gate drivers (sn = smp, sp = not smp). The drivers and the pfet's
-* n-well run from vref: the gate swing (charge injection) and the off pfet's gate and well
-* capacitance to the held top plate then do not carry avdd's ripple.
-XSN vin sn top avss sky130_fd_pr__nfet_01v8 W={wsn} L={lsw}
-XSP vin sp top vref sky130_fd_pr__pfet_01v8 W={wsp} L={lsw}
-XG1N sp smp avss avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XG1P sp smp vref vref sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XG2N sn sp avss avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XG2P sn sp vref vref sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* bootstrapped sampling switch (Abo and Gray): during hold the capacitor CB (m4 top plate
+* on bt, m3 bottom on bb) charges to vref and the switch's gate g is at avss; while smp = 1 CB
+* sits between vin and g, so the switch sees vgs ~ vref whatever vin is. Every device keeps
+* its terminal differences within vref. pfets' n-wells on bt (the highest node).
+XSN vin g top avss sky130_fd_pr__nfet_01v8 W={wsn} L={lsw}
+XCB bt bb sky130_fd_pr__cap_mim_m3_1 W={wcb} L={wcb} m=1 mult=1
+XB1 bb smpb avss avss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XB2 bt g vref bt sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XB3 g gp bt bt sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XB4 gp g bt bt sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XB5 gp smp bb avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XB6 gp g bb avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XB7 bb g vin avss sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XB8 g vref gx avss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XB9 gx smpb avss avss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XG1N smpb smp avss avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XG1P smpb smp vref vref sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * comparator clock = nor(clk, smp): evaluate while clk is low, except in the sampling cycle.
 * (Firing in the sampling cycle would put the comparator's reset transient on the top plate
 * just as the switch opens: a sampled error that depends on vin.)

@@ -10,9 +10,22 @@ produced the study figures: build/03_sar_adc/scratch/ (not kept).
   top plate stays in 0..VREF. Transition k at k VREF/256.
 - VREF and VCM are pins (clean bench sources). VREF = the corner's supply (with VREF = 1.8 V
   at ss/1.62 V the TG's pfet junction forward-biased at the top of the range: INL 2.7 LSB).
-- TG sampling switch, not bootstrapped (README). Gate drivers and the pfet's n-well on VREF:
-  with them on AVDD the held top plate followed AVDD ripple by 0.45 mV/100 mV (-47 dB); on
-  VREF 0.05-0.06 mV/100 mV.
+- Sampling switch: bootstrapped nfet 8/0.15 (Abo-Gray style, CB 10 x 10 um MiM charged from
+  VREF). The first reference had a TG (16/32 um) that failed the full form's tracking at
+  ss 1.62 V -40 C (69.5 mV = 11 LSB; fs 1.62 V -40 C 1.6 LSB; tt 0.2 LSB): at mid-range both
+  devices below threshold (operating point: Vth 0.91 / 1.11 V with body effect against 0.81 V
+  of drive; 6.5 kOhm). Bootstrapped: 126-208 Ohm over corners, tracking <= 0.006 LSB. Its
+  supply is VREF (with the TG's drivers on AVDD the held top plate followed AVDD ripple by
+  0.45 mV/100 mV; on VREF 0.05-0.06 mV/100 mV; the same with the bootstrap: 0.060 mV).
+- Reset puts the logic in the spare cycle (smp = 0), not in sampling: with reset = sampling
+  the bootstrap capacitor was never charged before the first conversion, whose code was off
+  by up to 46 codes (the first of each FFT chunk: ENOB 3.7; the bounce bench's clean
+  reference conversion moved 1.9 LSB). The bench releases reset before the clock's first
+  edge, which starts conversion 0's sampling cycle (same timing as before).
+- Stress: the bootstrapped gate reaches vin + 0.87 VREF; gate-source and gate-drain stay
+  within VREF, but XB8 (the pull-down's series device, gate at VREF) sees up to vin + Vth
+  (~2.3 V at the top of the range) drain to source while tracking: to be reviewed with the
+  layout (Release 3), e.g. a second series device.
 - StrongARM (nfet input) + buffers + NOR SR latch on AVDD. Comparator clock = nor(clk, smp):
   no comparison during sampling. Before this, the comparator's reset edge coincided with the
   switch opening: sampled error 0.13 % of vin, and the two logic views (smp edge 0.7 ns apart)
@@ -37,6 +50,7 @@ produced the study figures: build/03_sar_adc/scratch/ (not kept).
 | pair 4/0.5, latch L 0.5, reset 1 um | sigma 4.3 mV, drift 0.31 mV/100 mV; PSRR 48 dB (reference) |
 | pair 8/0.5, latch L 0.3, reset 1 um | sigma 3.0 mV, drift 0.18 mV/100 mV (would reach ~54 dB), kick 2x |
 | switch 8/16 -> 16/32 | FFT at 414 kHz: ENOB 7.40 -> 7.74 (100 kHz: 7.98); 24/48, 32/64, 24/72 no better |
+| TG 16/32 -> bootstrapped nfet 8/0.15, CB 10 um | ENOB 7.67 -> 7.77, THD -55 -> -61.7 dB; tracking at ss 1.62 V -40 C 11 LSB -> 0.005 LSB; CB 4 um still tracks (0.02 LSB), CB 2 um 600 mV off; W 0.5 um 1.7 LSB at ss 125 C (the fault) |
 | tail 0.42/6, /15 (fault) | ss decision 17.5 / 47 ns at 0.1 LSB (L = 20: no convergence) |
 
 Comparator threshold vs code (kick through the drivers' Ron; bisection of the transition in
@@ -59,11 +73,13 @@ what the residue method of the trains does not see (it assumes a constant thresh
   kick peak -4.3 mV (0.6 LSB) during evaluation, residual -0.1 mV (0.016 LSB).
 - Offset (30 samples, tt_mm): sigma ~4 mV; worst drift 0.33 mV per 100 mV of AVDD.
 - Weights: nominal DNL/INL 4e-5 LSB; Monte Carlo (30, kit mismatch) worst DNL 0.063, INL 0.040.
-- Transistor-level trains (carries 64/128/192, 6 conversions): DNL <= 0.012 LSB, INL <= 0.075
+- Transistor-level trains (carries 64/128/192, 6 conversions; bootstrapped switch: DNL <= 0.006,
+  INL <= 0.012; the TG figures follow): DNL <= 0.012 LSB, INL <= 0.075
   (line through the 9 carry levels; the levels are taken only from inputs within 1 LSB of them:
   the sampled charge injection moves with vin, -2.5 mV at 0.25 VREF to +1.7 mV at 0.75 VREF,
   and mixing far inputs gave a false 0.12 LSB); codes equal to the XSPICE view's everywhere.
-- ENOB 7.63-7.77 over eight runs (128 points, 53 cycles, 414 kHz, tt, XSPICE logic, noise
+- ENOB, bootstrapped switch: 7.77 (seeded noise), SINAD 48.5 dB, THD -61.7 dB. With the TG:
+  7.63-7.77 over eight runs (128 points, 53 cycles, 414 kHz, tt, XSPICE logic, noise
   0.62 mV); SINAD ~48.3 dB, THD -54..-55 dB. Without noise 7.74; at 100 kHz 7.98; 256 points /
   103 cycles 7.75. TRNOISE is not reproducible in this ngspice (setseed + reset, .options seed,
   set rndseed in .spiceinit: all tried, the sequence changes every run).
@@ -72,9 +88,9 @@ what the residue method of the trains does not see (it assumes a constant thresh
   points are 16 such chunks (~2 core-hours).
 - Bounce: codes 99 x5 (spread 0), last residue moved 0.01 LSB.
 - PSRR 48.1 dB (worst ff): top plate 0.06 mV + comparator drift 0.33 mV per 100 mV.
-- Supply current 6.6 (ss) / 7.4 (tt) / 8.3 (ff) uA: at ff AVDD 1.09, DVDD 2.90, VREF 4.30 uA.
-  Walden FoM 62-67 fJ/step.
-- Area estimate 0.0065 mm2 (array 3834 um2, transistors 332 um2, logic 831 um2, +30 %).
+- Supply current 6.7 (ss) / 8.4 (ff) uA: at ff AVDD 1.10, DVDD 2.91, VREF 4.41 uA (TG: 8.3).
+  Walden FoM 62 fJ/step (TG: 62-67).
+- Area estimate 0.0066 mm2 (array 3834 um2, transistors and the bootstrap MiM 415 um2, logic 831 um2, +30 %).
 
 ## Run times
 | bench | 2-core (s) | 8-core (s) |

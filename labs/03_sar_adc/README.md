@@ -21,8 +21,9 @@ at the end.
   c0 --|>o-- b0 --||--   1 Cu --+-- top ----------|+                   |
         vref --  bd --||-- 1 Cu (dummy) --+       |   sar_comp   q ----+--> cmp
                                           |  vcm -|-   clkc = nor(clk, smp)
-  vin ----[ TG: nfet wsn, pfet wsp ]------+
-             sn = smp, sp = not smp (drivers on vref)
+  vin ----[ nfet wsn, gate g ]------------+
+             g = vin + ~0.9 vref while smp = 1 (bootstrap: CB wcb x wcb MiM, charged to vref
+             in hold), avss otherwise
                                                    sar_logic (sky130_fd_sc_hd, dvdd/dvss):
   clk --+-----------------------------------------> clk   smp, c7..c0 (= d7..d0), eoc
   rstn -+-----------------------------------------> rstn  cmp
@@ -40,7 +41,7 @@ bounce where asked), the clock (10 MHz), rstn, vin, and the two references `vref
 
 **How a conversion goes** (10 clock cycles, 1 MS/s):
 
-- cycle 0 (`smp` = 1): the top plate tracks vin through the transmission gate. The register
+- cycle 0 (`smp` = 1): the top plate tracks vin through the bootstrapped switch. The register
   holds the first trial, 0x80: the bottom plate of bit k is at vref while c_k = 0 (the drivers
   are inverters), so b7 is at avss and the others, with the dummy, at vref.
 - cycles 1..8: the switch is open; the comparator fires on the falling clock edge; the
@@ -48,6 +49,8 @@ bounce where asked), the clock (10 MHz), rstn, vin, and the two references `vref
   bit. At trial T the top plate is vin + vref (S(0x80) - S(T)) Cu / Ctot with S the units at
   vref, so the comparator keeps the bit when vin > T vref/256: transition k is at k vref/256.
 - cycle 9 (`eoc` = 1): d7..d0 (the register) hold the code; the next edge restarts.
+  Reset holds the logic here (`smp` = 0), so that the bootstrap capacitor is charged
+  before the first sampling cycle.
 
 Because the array samples with the first trial's bottom plates, the top plate starts at vin
 and converges to vcm: it never leaves 0..vref. The full scale is vref; the benches set
@@ -56,8 +59,8 @@ vref to the corner's supply (1.62 / 1.8 / 1.98 V: an input range inside the rail
 **Why a reference pin.** A DAC driven from avdd is ratiometric: an avdd change moves every
 transition with it (0 dB of PSRR at full scale, the hand analysis). With vref a pin, the
 avdd sensitivity left is the comparator's (its offset moves with its supply) and the
-sampling switch's (its gate drive and its n-well couple to the held top plate). The
-reference drives the switch's gate drivers and n-well from vref for that reason.
+sampling switch's (its gate swing sets the charge it injects into the held top plate). The
+reference charges the bootstrap capacitor from vref for that reason.
 
 **Why the comparator does not fire while sampling.** `clkc = nor(clk, smp)`: firing in the
 sampling cycle would put the comparator's reset transient on the top plate just as the
@@ -65,12 +68,27 @@ switch opens, a sampled error that depends on vin (the first version had it: 0.1
 and the transistor-level logic and its XSPICE model, whose `smp` edges differ by 0.7 ns,
 disagreed on codes because of it).
 
-**Why not bootstrapped.** A transmission gate's conductance with a 1.8 V input range at
-1.8 V is lowest mid-range but never zero, the tracking cycle is a whole 100 ns for a 3.9 pF
-array (tau = Ron Ctot ~ 0.5 ns), and a bootstrapped gate would need a capacitor, five more
-devices and a gate above the supply. What the gate costs is the signal-dependent Ron at
-high input frequency: with wsn/wsp = 8/16 um the FFT at 414 kHz gave ENOB 7.40 (7.98 at
-100 kHz); 16/32 um gives 7.74. Beyond that the switch's own charge injection stops the gain.
+**Why bootstrapped.** The first reference used a transmission gate (nfet 16 um, pfet 32 um,
+L 0.15, gates swinging 0..vref). It tracks at every corner but one family: cold, slow, low
+supply. At ss, 1.62 V, -40 C an input at mid-range (0.81 V) leaves both devices with 0.81 V
+of gate drive against thresholds, raised by the body effect, of 0.91 V (nfet) and 1.11 V
+(pfet): both sit below threshold, the pair's resistance is 6.5 kOhm (kit models, operating
+point), tau = Ron Ctot = 25 ns, and a conductance that collapses further as the top plate
+approaches the input: the full form's tracking bench left 69.5 mV (11 LSB) after the 100 ns
+cycle (fs 1.6 LSB, tt 0.2 LSB at the same supply and temperature). Widening the gate does not
+help a device below threshold enough (its current is exponential in the missing overdrive),
+so the gate drive has to follow the input: the bootstrapped switch (Abo and Gray). A MiM
+capacitor CB is charged to vref while the switch holds; while `smp` = 1 it is placed between
+vin and the gate, so vgs = vref CB / (CB + Cg) whatever the input (CB 10 x 10 um, ~0.2 pF,
+against ~30 fF on the gate node: 0.87 vref). The same 8/0.15 um nfet then has 126 Ohm at ss
+1.62 V -40 C mid-range, 139 Ohm at 0.95 vref, 208 Ohm at 125 C: tau <= 0.8 ns, tracking to
+0.01 LSB at every corner, and a resistance that no longer depends on vin (no
+signal-dependent sampling instant). The cost: one capacitor and ten small devices, and a gate
+node above the supply (up to vin + vref); every device keeps its gate-source and
+gate-drain voltages within vref, but the series device that protects the gate's pull-down
+sees up to vin + Vth across drain and source in the tracking phase: noted for the layout
+release. Because the short form's corners are not the switch's worst, its tracking bench
+also runs at ss 1.62 V -40 C.
 
 ## Hand analysis (specs/hand_analysis.md, the SAR ADC section)
 
@@ -93,8 +111,8 @@ high input frequency: with wsn/wsp = 8/16 um the FFT at 414 kHz gave ENOB 7.40 (
 ## Your job
 
 Copy the template and size every `?` of `sar_adc.spice`: the unit capacitor `wu`, the
-comparator (`wtail`, `win`/`lin`, `wln`/`wlp`/`llat`) and the sampling switch (`wsn`,
-`wsp`). The architecture, the drivers and the logic are given. Keep the comparator's
+comparator (`wtail`, `win`/`lin`, `wln`/`wlp`/`llat`) and the sampling switch (`wsn`, and
+`wcb`, the side of its bootstrap capacitor). The architecture, the drivers and the logic are given. Keep the comparator's
 internal node names `xp`, `xn` (the integrating nodes: the noise bench clamps them) and
 `on`, `op` (the latch nodes: the bench times the integration on `on`).
 
@@ -108,7 +126,9 @@ What pulls which way (the reference's notes, NOTES.md, have the numbers):
 - the latch's length sets how much of its mismatch moves with the supply (0.15 um: 0.9 mV of
   offset drift per 100 mV of avdd in the worst of 20 samples; 0.5 um: 0.3 mV);
 - the tail sets the speed (2/0.15: 2 ns at ss for 0.1 LSB; 0.42/15: 47 ns, too slow);
-- the switch: Ron (tracking, FFT at 414 kHz) against charge injection.
+- the switch: Ron (tracking, at ss 1.62 V 125 C 0.5 um of width leaves 1.6 LSB) against
+  charge injection; CB against the gate node's capacitance (CB 2 x 2 um boosts the gate too
+  little: 600 mV of tracking error).
 
 ```
 cp -r labs/03_sar_adc/template mydesign
@@ -123,7 +143,8 @@ Everything the checker writes goes to `build/03_sar_adc/`.
 
 ## How it is graded
 
-Stage 1, at every corner of the form (short: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C):
+Stage 1, at every corner of the form (short: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C;
+the tracking bench also at ss 1.62 V -40 C):
 
 - `benches/comparator.spice.j2`: decision time (clock edge to latched q) at 0.1 and 1 LSB;
   the integration time t_int (edge until `on` falls 0.45 V); the kickback on the held top
@@ -219,21 +240,24 @@ draws, fixed seed): the kit's own Monte Carlo (0.47 %.um) cannot see an undersiz
 |---|---|---|
 | msb_unit_open | one of the 128 MSB units unconnected (m=127) | adc.dnl (weights: code 127 missing, DNL -1) |
 | comp_tail_shrunk | comparator tail 0.42/15 um instead of 2/0.15 um | adc.tdec (47 ns at 0.1 LSB at ss, 56 ns for 0.001 LSB > 49 ns slot; the conversions are then not simulated) |
-| switch_mis_sized | sampling switch at 1/16 of its width | adc.track (it leaves 5-8 LSB after one cycle; the conversions are then not simulated) |
+| switch_mis_sized | sampling switch at 1/16 of its width (0.5 um) | adc.track (at ss 1.62 V 125 C it leaves 1.7 LSB after one cycle; the conversions are then not simulated) |
 
 ## Reference results (short form; datasheet.md has every corner)
 
 Sizes: unit 2.6 x 2.6 um; tail 2/0.15, pair 4/0.5, latch n/p 2/4 at L = 0.5, reset 1 um;
-switch 16/32 um at 0.15; MSB drivers 16/32 um.
+switch nfet 8/0.15 um bootstrapped by a 10 x 10 um MiM; MSB drivers 16/32 um.
 
 - DNL / INL from the weights: nominal 4e-5 / 4e-5 LSB; 30 Monte Carlo samples (the kit's
   mismatch) worst 0.063 / 0.040 LSB; with the brief's 2.8 %.um, abs(mean) + 3 sigma 0.50 /
   0.25 LSB (the hand analysis: 0.49 / 0.24). At transistor level, at the carries 63/64, 127/128,
-  191/192: DNL <= 0.012 LSB at every corner, INL <= 0.075 LSB (line through the carry levels).
-- ENOB 7.67 (128 points, 53 cycles, 414 kHz, tt, the comparator's noise from seed 2; with
-  the unseeded TRNOISE, eight runs gave 7.63-7.77); 7.74 without the noise, 7.98 at 100 kHz,
-  7.75 with 256 points and 103 cycles. SINAD ~48 dB, THD -54..-55 dB: the switch's
-  signal-dependent Ron and charge injection at 414 kHz are what is left.
+  191/192: DNL <= 0.006 LSB at every corner, INL <= 0.012 LSB (line through the carry levels;
+  with the transmission gate 0.012 / 0.075: its charge injection moved with vin).
+- ENOB 7.77 (128 points, 53 cycles, 414 kHz, tt, the comparator's noise from seed 2):
+  SINAD 48.5 dB, THD -61.7 dB. The transmission gate of the first reference gave 7.67 with
+  THD -54..-55 dB: its signal-dependent Ron at 414 kHz; the bootstrapped switch's Ron does
+  not depend on vin.
+- Tracking: <= 0.006 LSB after one cycle at every short-form corner and at ss 1.62 V -40 C
+  (the transmission gate: 11 LSB there).
 - Comparator: 1.4 / 2.0 / 0.9 ns at 0.1 LSB (tt / ss / ff), 0.62 / 0.72 / 0.55 mV rms of
   noise per decision (.noise; the decisions under the injected source saw 0.65 mV for 0.62
   injected); offset sigma 4.0 mV over 30 samples; kickback residual 0.014 LSB (peak 0.65 LSB
@@ -243,8 +267,8 @@ switch 16/32 um at 0.15; MSB drivers 16/32 um.
   (worst of 30 samples). The goal of 55 dB is not met: the latch's mismatch moving with the
   supply sets it (a larger pair and latch, 8/0.5 and L = 0.3, gave 0.18 mV: about 54 dB,
   with twice the kickback).
-- Supply 7.7 uA (tt) to 8.3 uA (ff): avdd 1.1, dvdd 2.9, vref 4.3 uA. Walden FoM 67 fJ/step.
-- Area (estimate) 0.0065 mm2.
+- Supply 6.7 uA (ss) to 8.4 uA (ff): avdd 1.1, dvdd 2.9, vref 4.4 uA. Walden FoM 62 fJ/step.
+- Area (estimate) 0.0066 mm2 (the bootstrap capacitor adds 0.0001 mm2).
 
 **Known limits of the benches.** The transistor-level DNL uses the top plate's residues and
 assumes one comparator threshold for every trial; a bisection of the transitions with

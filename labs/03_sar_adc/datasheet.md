@@ -6,19 +6,19 @@ Result: **PASS**. Brief = the course brief's figure; limit = the row of specs/ta
 
 | row | parameter | condition | brief | limit | unit | schematic (min..max) | weights (min..max) | transistor (min..max) | xspice (min..max) | estimate (min..max) | worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| adc.dnl | DNL | 8 bit, 1 MS/s, 1.8 V | 0.5 | <= 0.5 | LSB | - | 4.089e-05 .. 0.06296 | 0.01132 .. 0.01229 | - | - | 0.06296 | +0.437 | pass |
-| adc.inl | INL | 8 bit, 1 MS/s, 1.8 V | 1 | <= 1 | LSB | - | 3.711e-05 .. 0.03963 | 0.02837 .. 0.0748 | - | - | 0.0748 | +0.925 | pass |
-| adc.enob | ENOB | 8 bit, 1 MS/s, 1.8 V, near-full-scale sine | 7.3 | >= 7.3 | bit | - | - | - | 7.668 | - | 7.668 | +0.368 | pass |
+| adc.dnl | DNL | 8 bit, 1 MS/s, 1.8 V | 0.5 | <= 0.5 | LSB | - | 4.089e-05 .. 0.06296 | 0.005081 .. 0.005883 | - | - | 0.06296 | +0.437 | pass |
+| adc.inl | INL | 8 bit, 1 MS/s, 1.8 V | 1 | <= 1 | LSB | - | 3.711e-05 .. 0.03963 | 0.01034 .. 0.01218 | - | - | 0.03963 | +0.96 | pass |
+| adc.enob | ENOB | 8 bit, 1 MS/s, 1.8 V, near-full-scale sine | 7.3 | >= 7.3 | bit | - | - | - | 7.765 | - | 7.765 | +0.465 | pass |
 | adc.bounce | code spread under digital-supply bounce | DC input, bounce on the separate digital supply | 1 | <= 1 | LSB | - | - | 0 | - | - | 0 | +1 | pass |
-| adc.psrr | PSRR | analog supply, DC input | 40 | >= 40 | dB | - | - | - | 48.13 .. 48.43 | - | 48.13 | +8.13 | pass |
-| adc.idd | supply current | 1 MS/s, analog + digital | 100 | <= 100 | uA | - | - | 6.624 .. 8.294 | - | - | 8.294 | +91.7 | pass |
-| adc.area | area | DAC + comparator + logic bounding box | 0.03 | <= 0.03 | mm2 | - | - | - | - | 0.006497 | 0.006497 | +0.0235 | pass |
+| adc.psrr | PSRR | analog supply, DC input | 40 | >= 40 | dB | - | - | - | 48.13 .. 48.4 | - | 48.13 | +8.13 | pass |
+| adc.idd | supply current | 1 MS/s, analog + digital | 100 | <= 100 | uA | - | - | 6.737 .. 8.42 | - | - | 8.42 | +91.6 | pass |
+| adc.area | area | DAC + comparator + logic bounding box | 0.03 | <= 0.03 | mm2 | - | - | - | - | 0.006604 | 0.006604 | +0.0234 | pass |
 | adc.tdec | comparator decision time | 0.1 LSB input at VCM, clock edge to latched output, every corner (ss 1.62 V 125 C the slowest) | - | <= 25 | ns | 0.9074 .. 2.042 | - | - | - | - | 2.042 | +23 | pass |
 | adc.offset | comparator offset | abs(mean) + 3 sigma over Monte Carlo, tt_mm, fixed seeds | - | <= 30 | mV | 13.25 | - | - | - | - | 13.25 | +16.7 | pass |
 | adc.comp_noise | comparator input-referred noise | .noise with the clock held in evaluation and xp/xn clamped, weighted by sinc^2(f t_int), every corner | - | <= 2.6 | mV | 0.5478 .. 0.7165 | - | - | - | - | 0.7165 | +1.88 | pass |
-| adc.kick | kickback residual on the top plate | change of the held top plate over one comparison (before the edge to after the reset), 1 LSB input, every corner | - | <= 0.1 | LSB | 0.01047 .. 0.01659 | - | - | - | - | 0.01659 | +0.0834 | pass |
-| adc.track | tracking error of the sampling switch | held top plate after one clock of tracking from the previous conversion's state (codes 0 and 255 then 50 % of VREF, code 255 then 5 %, code 0 then 95 %: the top plate starts up to VREF/2 away from the input), minus a 1 us track; every corner | - | <= 0.25 | LSB | 0.004396 .. 0.007111 | - | - | - | - | 0.007111 | +0.243 | pass |
-| adc.fom | Walden figure of merit | P / (2^ENOB fs): P from the transistor-level train at tt (AVDD + DVDD + VREF), ENOB from the FFT | - | <= 150 | fJ/step | - | - | - | 65.31 | - | 65.31 | +84.7 | pass |
+| adc.kick | kickback residual on the top plate | change of the held top plate over one comparison (before the edge to after the reset), 1 LSB input, every corner | - | <= 0.1 | LSB | 0.01047 .. 0.01675 | - | - | - | - | 0.01675 | +0.0832 | pass |
+| adc.track | tracking error of the sampling switch | held top plate after one clock of tracking from the previous conversion's state (codes 0 and 255 then 50 % of VREF, code 255 then 5 %, code 0 then 95 %: the top plate starts up to VREF/2 away from the input), minus a 1 us track; every corner | - | <= 0.25 | LSB | 0.004267 .. 0.005689 | - | - | - | - | 0.005689 | +0.244 | pass |
+| adc.fom | Walden figure of merit | P / (2^ENOB fs): P from the transistor-level train at tt (AVDD + DVDD + VREF), ENOB from the FFT | - | <= 150 | fJ/step | - | - | - | 61.74 | - | 61.74 | +88.3 | pass |
 | adc.equiv | XSPICE logic vs transistor-level logic | codes that differ on the carry train, every corner | - | <= 0 | count | - | - | - | 0 | - | 0 | +0 | pass |
 | adc.noise_check | injected comparator noise vs .noise | abs(sigma seen by the comparator's decisions / injected rms - 1), 5 levels x 200 decisions, the white noise (TRNOISE waveform) from a fixed seed | - | <= 20 | % | 10.49 | - | - | - | - | 10.49 | +9.51 | pass |
 | adc.dnl_brief | DNL with the brief's capacitor matching | abs(mean) + 3 sigma of each code's DNL, behavioural SAR loop, every bit of n units drawn with 2.8 %.um / (wu + dw) / sqrt(n), 2000 draws, fixed seed | - | <= 0.5 | LSB | - | 0.4978 | - | - | - | 0.4978 | +0.00218 | pass |
@@ -28,38 +28,38 @@ Result: **PASS**. Brief = the course brief's figure; limit = the row of specs/ta
 
 | corner | decision 0.1 LSB ns | decision 1 LSB ns | t_int ps | white noise nV/rtHz | noise rms mV | kick peak LSB | kick residual LSB | current uA |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v80_27C | 1.431 | 0.932 | 212 | 12.01 | 0.617 | 0.651 | -0.0141 | 0.96 |
-| ss_1v62_125C | 2.042 | 1.408 | 386 | 18.30 | 0.716 | 0.630 | -0.0166 | 0.90 |
-| ff_1v98_m40C | 0.907 | 0.586 | 121 | 8.15 | 0.548 | 0.451 | -0.0105 | 1.10 |
+| tt_1v80_27C | 1.430 | 0.932 | 212 | 12.01 | 0.617 | 0.664 | -0.0141 | 0.96 |
+| ss_1v62_125C | 2.042 | 1.408 | 386 | 18.30 | 0.716 | 0.628 | -0.0168 | 0.90 |
+| ff_1v98_m40C | 0.907 | 0.586 | 121 | 8.15 | 0.548 | 0.453 | -0.0105 | 1.10 |
 
 Comparator offset over 30 samples (tt_mm): mean +1.20 mV, sigma 4.02 mV; drift with AVDD (worst sample) 3.32 mV/V.
 
 Noise injection check: white noise (TRNOISE waveform, fixed seed) of 0.617 mV rms; the comparator's decisions give 0.553 mV rms (offset -0.027 mV).
 
-- transistor-level train at tt_1v80_27C: codes 63, 64, 127, 128, 191, 192; XSPICE view 63, 64, 127, 128, 191, 192; LSB 6.9685 mV, offset +8.54 mV; DNL at the carries 63: +0.002, 64: +0.001, 127: -0.001, 128: +0.012, 191: +0.001, 192: +0.004; PSRR 48.4 dB
-- transistor-level train at ss_1v62_125C: codes 63, 64, 127, 128, 191, 192; XSPICE view 63, 64, 127, 128, 191, 192; LSB 6.2684 mV, offset +7.89 mV; DNL at the carries 63: +0.004, 64: +0.003, 127: -0.002, 128: +0.011, 191: +0.002, 192: +0.004; PSRR 48.4 dB
-- transistor-level train at ff_1v98_m40C: codes 63, 64, 127, 128, 191, 192; XSPICE view 63, 64, 127, 128, 191, 192; LSB 7.6674 mV, offset +9.31 mV; DNL at the carries 63: +0.001, 64: +0.000, 127: -0.000, 128: +0.012, 191: +0.001, 192: +0.004; PSRR 48.1 dB
+- transistor-level train at tt_1v80_27C: codes 63, 64, 127, 128, 191, 192; XSPICE view 63, 64, 127, 128, 191, 192; LSB 7.0209 mV, offset +3.46 mV; DNL at the carries 63: -0.001, 64: -0.001, 127: -0.002, 128: +0.006, 191: -0.001, 192: +0.002; PSRR 48.1 dB
+- transistor-level train at ss_1v62_125C: codes 63, 64, 127, 128, 191, 192; XSPICE view 63, 64, 127, 128, 191, 192; LSB 6.3183 mV, offset +3.13 mV; DNL at the carries 63: -0.000, 64: -0.001, 127: -0.005, 128: +0.006, 191: -0.001, 192: +0.001; PSRR 48.4 dB
+- transistor-level train at ff_1v98_m40C: codes 63, 64, 127, 128, 191, 192; XSPICE view 63, 64, 127, 128, 191, 192; LSB 7.7239 mV, offset +3.72 mV; DNL at the carries 63: -0.001, 64: -0.001, 127: -0.002, 128: +0.005, 191: -0.002, 192: +0.002; PSRR 48.1 dB
 
 ## Goals of the issue (worst case)
 
 | row | goal | worst | met |
 |---|---|---|---|
 | adc.dnl | <= 0.3 | 0.06296 | yes |
-| adc.inl | <= 0.5 | 0.0748 | yes |
-| adc.enob | >= 7.6 | 7.668 | yes |
+| adc.inl | <= 0.5 | 0.03963 | yes |
+| adc.enob | >= 7.6 | 7.765 | yes |
 | adc.psrr | >= 55 | 48.13 | no |
-| adc.idd | <= 40 | 8.294 | yes |
-| adc.fom | <= 150 | 65.31 | yes |
+| adc.idd | <= 40 | 8.42 | yes |
+| adc.fom | <= 150 | 61.74 | yes |
 
 ## Every measurement
 
 | row | corner | view | value | detail |
 |---|---|---|---|---|
-| adc.tdec | tt_1v80_27C | schematic | 1.431 | 0.1 LSB input; 0.93 ns at 1 LSB |
-| adc.kick | tt_1v80_27C | schematic | 0.01408 | peak 0.65 LSB during evaluation |
+| adc.tdec | tt_1v80_27C | schematic | 1.43 | 0.1 LSB input; 0.93 ns at 1 LSB |
+| adc.kick | tt_1v80_27C | schematic | 0.01408 | peak 0.66 LSB during evaluation |
 | adc.comp_noise | tt_1v80_27C | schematic | 0.6175 | t_int 212 ps |
 | adc.tdec | ss_1v62_125C | schematic | 2.042 | 0.1 LSB input; 1.41 ns at 1 LSB |
-| adc.kick | ss_1v62_125C | schematic | 0.01659 | peak 0.63 LSB during evaluation |
+| adc.kick | ss_1v62_125C | schematic | 0.01675 | peak 0.63 LSB during evaluation |
 | adc.comp_noise | ss_1v62_125C | schematic | 0.7165 | t_int 386 ps |
 | adc.tdec | ff_1v98_m40C | schematic | 0.9074 | 0.1 LSB input; 0.59 ns at 1 LSB |
 | adc.kick | ff_1v98_m40C | schematic | 0.01047 | peak 0.45 LSB during evaluation |
@@ -71,29 +71,30 @@ Noise injection check: white noise (TRNOISE waveform, fixed seed) of 0.617 mV rm
 | adc.inl | mc(30) | weights | 0.03963 | worst of 30 samples |
 | adc.dnl_brief | mc(2000) A=2.8%um | weights | 0.4978 | code 127; sigma of a unit 1.02 % |
 | adc.inl_brief | mc(2000) A=2.8%um | weights | 0.2512 | code 122 |
-| adc.track | tt_1v80_27C | schematic | 0.005973 | code 0 before, input 0.95 x VREF |
-| adc.track | ss_1v62_125C | schematic | 0.007111 | code 0 before, input 0.95 x VREF |
-| adc.track | ff_1v98_m40C | schematic | 0.004396 | code 0 before, input 0.95 x VREF |
-| adc.dnl | tt_1v80_27C | transistor | 0.01172 | code 128, from top-plate residues of 6 conversions |
-| adc.inl | tt_1v80_27C | transistor | 0.04871 | transition 129, line through the 9 levels seen at the carries |
-| adc.idd | tt_1v80_27C | transistor | 7.376 | AVDD 0.96, DVDD 2.49, VREF 3.92 uA |
-| adc.equiv | tt_1v80_27C | xspice | 0 | 6 conversions; residues within 0.06 mV |
-| adc.psrr | tt_1v80_27C | xspice | 48.36 | 100 mV at 1.37 MHz on AVDD: top plate 0.050 mV, comparator drift 0.332 mV |
-| adc.dnl | ss_1v62_125C | transistor | 0.01132 | code 128, from top-plate residues of 6 conversions |
-| adc.inl | ss_1v62_125C | transistor | 0.02837 | transition 129, line through the 9 levels seen at the carries |
-| adc.idd | ss_1v62_125C | transistor | 6.624 | AVDD 0.90, DVDD 2.16, VREF 3.56 uA |
-| adc.equiv | ss_1v62_125C | xspice | 0 | 6 conversions; residues within 0.06 mV |
-| adc.psrr | ss_1v62_125C | xspice | 48.43 | 100 mV at 1.37 MHz on AVDD: top plate 0.047 mV, comparator drift 0.332 mV |
-| adc.dnl | ff_1v98_m40C | transistor | 0.01229 | code 128, from top-plate residues of 6 conversions |
-| adc.inl | ff_1v98_m40C | transistor | 0.0748 | transition 129, line through the 9 levels seen at the carries |
-| adc.idd | ff_1v98_m40C | transistor | 8.294 | AVDD 1.09, DVDD 2.90, VREF 4.30 uA |
-| adc.equiv | ff_1v98_m40C | xspice | 0 | 6 conversions; residues within 0.08 mV |
+| adc.track | tt_1v80_27C | schematic | 0.005689 | code 0 before, input 0.95 x VREF |
+| adc.track | ss_1v62_125C | schematic | 0.004899 | code 0 before, input 0.95 x VREF |
+| adc.track | ff_1v98_m40C | schematic | 0.004267 | code 0 before, input 0.95 x VREF |
+| adc.track | ss_1v62_m40C | schematic | 0.005057 | code 0 before, input 0.95 x VREF |
+| adc.dnl | tt_1v80_27C | transistor | 0.005831 | code 128, from top-plate residues of 6 conversions |
+| adc.inl | tt_1v80_27C | transistor | 0.01034 | transition 128, line through the 9 levels seen at the carries |
+| adc.idd | tt_1v80_27C | transistor | 7.462 | AVDD 0.96, DVDD 2.50, VREF 4.00 uA |
+| adc.equiv | tt_1v80_27C | xspice | 0 | 6 conversions; residues within 0.03 mV |
+| adc.psrr | tt_1v80_27C | xspice | 48.13 | 100 mV at 1.37 MHz on AVDD: top plate 0.060 mV, comparator drift 0.332 mV |
+| adc.dnl | ss_1v62_125C | transistor | 0.005883 | code 128, from top-plate residues of 6 conversions |
+| adc.inl | ss_1v62_125C | transistor | 0.01218 | transition 128, line through the 9 levels seen at the carries |
+| adc.idd | ss_1v62_125C | transistor | 6.737 | AVDD 0.90, DVDD 2.17, VREF 3.66 uA |
+| adc.equiv | ss_1v62_125C | xspice | 0 | 6 conversions; residues within 0.02 mV |
+| adc.psrr | ss_1v62_125C | xspice | 48.4 | 100 mV at 1.37 MHz on AVDD: top plate 0.048 mV, comparator drift 0.332 mV |
+| adc.dnl | ff_1v98_m40C | transistor | 0.005081 | code 128, from top-plate residues of 6 conversions |
+| adc.inl | ff_1v98_m40C | transistor | 0.01158 | transition 128, line through the 9 levels seen at the carries |
+| adc.idd | ff_1v98_m40C | transistor | 8.42 | AVDD 1.10, DVDD 2.91, VREF 4.41 uA |
+| adc.equiv | ff_1v98_m40C | xspice | 0 | 6 conversions; residues within 0.06 mV |
 | adc.psrr | ff_1v98_m40C | xspice | 48.13 | 100 mV at 1.37 MHz on AVDD: top plate 0.060 mV, comparator drift 0.332 mV |
-| adc.bounce | tt_1v80_27C | transistor | 0 | codes 99, 99, 99, 99, 99 (first without bounce); last residue moved 0.010 LSB |
+| adc.bounce | tt_1v80_27C | transistor | 0 | codes 99, 99, 99, 99, 99 (first without bounce); last residue moved 0.005 LSB |
 | adc.noise_check | tt_1v80_27C | schematic | 10.49 | injected 0.617 mV rms, seen 0.553 mV by 200 decisions x 5 levels |
-| adc.enob | tt_1v80_27C | xspice | 7.668 | 128 points, 53 cycles (414.1 kHz), no window; SINAD 47.92 dB, THD -54.0 dB; comparator noise 0.62 mV rms |
-| adc.fom | tt_1v80_27C | xspice | 65.31 | 13.3 uW at 1 MS/s |
-| adc.area | estimate | estimate | 0.006497 | array 3834 um2 (18x18 units at 3.44 um), transistors 332 um2, logic 831 um2, +30 % routing |
+| adc.enob | tt_1v80_27C | xspice | 7.765 | 128 points, 53 cycles (414.1 kHz), no window; SINAD 48.51 dB, THD -61.7 dB; comparator noise 0.62 mV rms |
+| adc.fom | tt_1v80_27C | xspice | 61.74 | 13.4 uW at 1 MS/s |
+| adc.area | estimate | estimate | 0.006604 | array 3834 um2 (18x18 units at 3.44 um), transistors and other MiMs 415 um2, logic 831 um2, +30 % routing |
 
 ## Figures
 

@@ -113,8 +113,14 @@ what the residue method of the trains does not see (it assumes a constant thresh
 - Release 3: layout of the array (common-centroid, dummy ring), comparator, switch and the
   placed cells; extracted weights into the same behavioural loop (view pex_c) and the trains
   on the extracted netlist; area from the layout.
-- The full form (45 corners, 200 seeds, transistor-level FFT of 256 points in 16 chunks of
-  16 conversions) has not been run end to end; one transistor-level FFT chunk pair was.
+- Full form (45 corners, 200 seeds, transistor-level FFT of 256 points in 16 chunks of 16
+  conversions), bootstrapped reference: PASS 17/17 in 93 min on 6 cores (FFT chunks ~12 min
+  each, trains with 7 carries 5-7 min each). Worst: DNL 0.073 / INL 0.041 (200 MC weights),
+  ENOB 7.92 at transistor level (SINAD 49.4 dB, THD -61.7 dB), PSRR 46.4 dB (ff 1.8 V -40 C),
+  current 16.7 uA (ff 1.98 V 125 C: leakage; VREF 11.1 uA), decision 5.9 ns at 0.1 LSB
+  (ss 1.62 V -40 C), noise 0.86 mV (sf 1.98 V 125 C), offset 12.6 mV (200 samples), tracking
+  0.047 LSB (ff 1.98 V 125 C: the off switch's leakage over the hold), equiv 0 codes differ.
+  The transmission-gate reference had failed it at stage 1 (tracking 11 LSB at ss 1.62 V -40 C).
 - PSRR goal (55 dB) not met: 48.1 dB; the comparator's offset drift with avdd dominates
   (a bigger pair and latch would reach ~54 dB at twice the kickback), or a preamplifier.
 - The transistor-level DNL assumes one comparator threshold per corner; a full-form bench

@@ -270,6 +270,10 @@ switch nfet 8/0.15 um bootstrapped by a 10 x 10 um MiM; MSB drivers 16/32 um.
 - Supply 6.7 uA (ss) to 8.4 uA (ff): avdd 1.1, dvdd 2.9, vref 4.4 uA. Walden FoM 62 fJ/step.
 - Area (estimate) 0.0066 mm2 (the bootstrap capacitor adds 0.0001 mm2).
 
+Full form (45 corners, 200 seeds, FFT of 256 points at transistor level; 93 min on 6 cores):
+every row passes; worst ENOB 7.92, PSRR 46.4 dB (ff 1.8 V -40 C), current 16.7 uA (ff 1.98 V
+125 C), decision 5.9 ns (ss 1.62 V -40 C), tracking 0.047 LSB (ff 1.98 V 125 C).
+
 **Known limits of the benches.** The transistor-level DNL uses the top plate's residues and
 assumes one comparator threshold for every trial; a bisection of the transitions with
 0.05 ns steps (NOTES.md) found that threshold constant within 0.13-0.56 mV (0.02-0.07 LSB)

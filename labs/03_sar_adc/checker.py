@@ -352,7 +352,7 @@ def area_mm2(p: dict, netlist: Path) -> tuple[float, str]:
     dac = (side * (p["wu"] + 0.84)) ** 2
     text = re.sub(r"\n\+", " ", netlist.read_text())
     names = {**p, "max": max, "min": min, "sqrt": math.sqrt}
-    dev = mim = 0.0
+    dev = 0.0
     bodies = subckt_bodies(text)
     counts = {"sar_analog": 1, "sar_comp": 1}     # sar_comp appears once, inside sar_analog
     for sub in counts:
@@ -360,14 +360,15 @@ def area_mm2(p: dict, netlist: Path) -> tuple[float, str]:
             if "fet_01v8" not in line and "cap_mim" not in line:
                 continue
             kv = dict(re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line))
-            w = eval(kv.get("W", "1").strip("{}"), {"__builtins__": {}}, names)  # noqa: S307
-            length = eval(kv.get("L", "0.15").strip("{}"), {"__builtins__": {}}, names)  # noqa: S307
-            m = eval(kv.get("m", "1").strip("{}"), {"__builtins__": {}}, names)  # noqa: S307
+
+            def val(key: str, default: str) -> float:
+                return eval(kv.get(key, default).strip("{}"), {"__builtins__": {}}, names)  # noqa: S307
+
+            w, length, m = val("W", "1"), val("L", "0.15"), val("m", "1")
             if "cap_mim" in line:      # outside the array (a bootstrap capacitor): plate + 0.84 um
-                mim += m * (w + 0.84) * (length + 0.84)
+                dev += m * (w + 0.84) * (length + 0.84)
             else:
                 dev += m * (w + 1.0) * (length + 1.2)
-    dev += mim
     logic = liberty_area() / 0.7
     total = (dac + dev + logic) * 1.3
     return total * 1e-6, (f"array {dac:.0f} um2 ({side}x{side} units at {p['wu'] + 0.84:.2f} um), "
@@ -498,11 +499,12 @@ def measure(ctx) -> list[Measurement]:
 
     # ---------------- stage 1: comparator, offset, weights, tracking
     # longest first: on two cores the last deck to start decides the wall time
+    tcorners = track_corners(ctx)
     decks = offset_decks(ctx) + [comparator_deck(ctx, c) for c in ctx.corners] + \
-            [track_deck(ctx, c) for c in track_corners(ctx)] + dac_decks(ctx) + \
+            [track_deck(ctx, c) for c in tcorners] + dac_decks(ctx) + \
             [convert_deck(ctx, f"locate_{c.name}", c, "xspice", vins=carry_inputs(c, CARRIES[ctx.form]))
              for c in ctx.corners]
-    ctx.say(f"stage 1: {len(decks)} decks (comparator and tracking at {', '.join(c.name for c in track_corners(ctx))}; "
+    ctx.say(f"stage 1: {len(decks)} decks (comparator and tracking at {', '.join(c.name for c in tcorners)}; "
             f"offset and weights over {len(ctx.seeds)} seeds)")
     res = {r.deck.name: r for r in ctx.run(decks)}
     gate: list[str] = []
@@ -598,7 +600,7 @@ def measure(ctx) -> list[Measurement]:
 
     # tracking
     trk = data.setdefault("track", {})
-    for c in track_corners(ctx):
+    for c in tcorners:
         r = res[f"track_{c.name}"]
         if not r.ok:
             put("adc.track", None, c.name, detail=r.error)

@@ -3,11 +3,14 @@ PYTHON ?= python3
 LAB    ?= all
 N      ?= 200
 
-.PHONY: help setup check test grade mc full datasheets hand-analysis lna lab01 lab02 lab03 clean
+.PHONY: help setup check test open release bench grade mc full datasheets hand-analysis lna lab01 lab02 lab03 clean
 
 help:
 	@echo "make setup        install the Python packages, check ngspice 45, Magic 8.3, netgen, Yosys and sky130A"
-	@echo "make test         the test suite (short form of every lab, planted faults, core)"
+	@echo "make test         the test suite (short form of every lab, planted faults, core), then the open list"
+	@echo "make open         the one list of rows without a passing measurement in the short form (grades what it must)"
+	@echo "make release N=3  cut release N (README table, git tag release-N); refused while a row of release <= N is open"
+	@echo "make bench        kit load time (.lib vs written-out section) and each lab's grade time, with nproc"
 	@echo "make grade        grade every landed lab's reference (short form), print the spec tables"
 	@echo "make mc LAB=01 N=500   Monte Carlo with N seeds"
 	@echo "make full LAB=01  every corner (5 processes x 3 supplies x 3 temperatures) and 200 seeds"
@@ -22,8 +25,19 @@ setup:
 check:
 	$(PYTHON) -m anabist check
 
+# The open list is printed whether the tests passed or not; it does not decide the exit code.
 test:
-	$(PYTHON) -m pytest -q -ra tests
+	@rc=0; $(PYTHON) -m pytest -q -ra tests || rc=$$?; \
+	echo; $(PYTHON) -m anabist open --stored || true; exit $$rc
+
+open:
+	$(PYTHON) -m anabist open
+
+release:
+	$(PYTHON) -m anabist release $(N)
+
+bench:
+	$(PYTHON) -m anabist bench
 
 grade:
 	$(PYTHON) -m anabist grade all

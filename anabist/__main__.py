@@ -1,4 +1,4 @@
-"""Command line: python -m anabist {check,grade,faults,datasheet} ..."""
+"""Command line: python -m anabist {check,grade,faults,datasheet,open,release,bench} ..."""
 
 from __future__ import annotations
 
@@ -66,6 +66,24 @@ def _hand(args) -> int:
     return rc
 
 
+def _open(args) -> int:
+    from . import spec, status
+    print(status.text(status.open_rows(spec.load(), status.reports(grade_missing=not args.stored,
+                                                                    quiet=args.quiet))))
+    return 0
+
+
+def _release(args) -> int:
+    from . import status
+    print(status.release(args.n))
+    return 0
+
+
+def _bench(args) -> int:
+    from . import bench
+    return bench.main(args.labs, args.repeat, lib_grades=not args.no_lib_grades)
+
+
 def _check(args) -> int:
     for k, v in pdk.check().items():
         print(f"{k:<8} {v}")
@@ -97,6 +115,19 @@ def main(argv=None) -> int:
     h.add_argument("--freeze", action="store_true",
                    help="the milestone's one-time step: write specs/table.lock, pinning every limit")
     h.set_defaults(func=_hand)
+    o = sub.add_parser("open", help="the one list of rows without a passing measurement in the short form")
+    o.add_argument("--stored", action="store_true",
+                   help="only the grades kept by this build's runs (a lab not graded since it changed is listed so)")
+    o.add_argument("-q", "--quiet", action="store_true")
+    o.set_defaults(func=_open)
+    r = sub.add_parser("release", help="cut release N: README table and git tag, refused while a row is open")
+    r.add_argument("n", type=int)
+    r.set_defaults(func=_release)
+    b = sub.add_parser("bench", help="kit load time (.lib vs the written-out section) and each lab's grade time")
+    b.add_argument("--labs", default="all", help="labs to grade (comma-separated numbers, 'all' or 'none')")
+    b.add_argument("--repeat", type=int, default=3, help="load-time runs per way and section (median)")
+    b.add_argument("--no-lib-grades", action="store_true", help="skip grading each lab again with .lib")
+    b.set_defaults(func=_bench)
     c = sub.add_parser("check", help="check the kit and the tools")
     c.set_defaults(func=_check)
     args = ap.parse_args(argv)

@@ -219,6 +219,9 @@ class Lab:
             measured = [spec.Measurement(r.id, None, "-", "-", msg) for r in rows]
         report = spec.check(rows, measured, title)
         ctx.data["seconds"] = time.monotonic() - t0
+        if design is None and fault is None and form == "short" and n is None:
+            from . import status       # the CI form's reference grade, kept for the open list
+            status.store(self, report)
         return report, ctx
 
 

@@ -190,12 +190,38 @@ def subckt_pins(netlist: str, name: str) -> list[str]:
     return [t for t in m.group(1).split() if "=" not in t]
 
 
+_CAP = re.compile(r"^C\d+\s+(\S+)\s+(\S+)\s+([^\s$]+)\s*(\$.*)?$", re.I)
+
+
+def canonical_caps(text: str) -> str:
+    """Magic writes the extracted coupling capacitors in hash order, which changes from run to
+    run (same capacitors, other order and node order); the order of elements changes a
+    transient's rounding (seen: 0.4-1.4 % on a settling time). Write them sorted by node
+    pair, renamed Cx0, Cx1, ... in the places they held, so a layout simulates the same every run."""
+    lines = text.splitlines()
+    blocks: dict[int, list[int]] = {}       # caps of each .subckt ... .ends, sorted within it
+    block = 0
+    for i, ln in enumerate(lines):
+        if re.match(r"^\.(subckt|ends)\b", ln, re.I):
+            block += 1
+        elif _CAP.match(ln):
+            blocks.setdefault(block, []).append(i)
+    n = 0
+    for at in blocks.values():
+        caps = sorted((tuple(sorted(m.group(1, 2))), m.group(3), m.group(4) or "")
+                      for m in (_CAP.match(lines[i]) for i in at))
+        for i, ((a, b), value, note) in zip(at, caps):
+            lines[i] = f"Cx{n} {a} {b} {value}" + (f" {note}" if note else "")
+            n += 1
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 def wrap(extracted: Path, cell: str, schematic_pins: list[str], out: Path, name: str | None = None) -> Path:
     """Write a netlist whose ``.subckt name`` has the schematic's pin order around the
     extracted cell, so one bench runs schematic, C- and RC-extracted views unchanged.
     The extracted substrate (VSUBS) is tied to the schematic's vss/gnd pin."""
     name = name or cell
-    text = extracted.read_text()
+    text = canonical_caps(extracted.read_text())
     inner = f"{cell}__{out.stem}"
     text = re.sub(rf"^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{inner}", text, flags=re.M | re.I)
     text = re.sub(rf"^(\.ends\s+){re.escape(cell)}\b", rf"\g<1>{inner}", text, flags=re.M | re.I)

@@ -40,6 +40,52 @@ def lib_path() -> Path:
     return kit() / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
+# Sections of sky130.lib.spice the project loads (corners.py: five processes, each with its
+# *_mm mismatch form).
+SECTIONS = ("tt", "ss", "ff", "sf", "fs", "tt_mm", "ss_mm", "ff_mm", "sf_mm", "fs_mm")
+
+
+@functools.cache
+def lib_section(section: str) -> tuple[str, ...]:
+    """The lines of one section of the kit's own ``sky130.lib.spice``, written out.
+
+    ngspice spends 4-6 s on a ``.lib FILE SECTION`` statement (it reads the whole combined
+    library to find the section) and 0.25 s on the same section's ``.param`` and ``.include``
+    lines with absolute paths: same models, same mismatch draws. The section is read from the
+    kit at run time, never copied into the repository; a kit without it is one line.
+    """
+    path = lib_path()
+    lines: list[str] = []
+    inside = False
+    for n, raw in enumerate(path.read_text().splitlines(), start=1):
+        line = raw.strip()
+        words = line.split()
+        if not inside:
+            inside = len(words) == 2 and words[0].lower() == ".lib" and words[1] == section
+            continue
+        if words[:1] and words[0].lower() == ".endl":
+            break
+        if not words or line.startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".param":
+            lines.append(line)
+        elif key == ".include" and len(words) == 2:
+            target = (path.parent / words[1].strip("\"'")).resolve()
+            if not target.is_file():
+                raise AnabistError(f"{path}:{n}: section {section} includes {words[1]}, which the kit lacks")
+            lines.append(f'.include "{target}"')
+        else:
+            raise AnabistError(f"{path}:{n}: section {section} holds '{line}', which anabist cannot "
+                               "write out (only .param and .include): the kit's combined library changed")
+    else:
+        raise AnabistError(f"{path}: the kit's combined library has no section '{section}' "
+                           f"(.lib {section} ... .endl {section}): use a sky130A kit that has it")
+    if not lines:
+        raise AnabistError(f"{path}: section '{section}' of the kit's combined library is empty")
+    return tuple(lines)
+
+
 def spinit() -> Path:
     """The kit's spinit, copied as .spiceinit beside each deck (sets ngbehavior=hsa)."""
     return kit() / "libs.tech" / "combined" / "spinit"

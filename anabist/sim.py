@@ -41,8 +41,14 @@ SPICEINIT = "{kit}\n* anabist: one OpenMP thread per ngspice process\nset num_th
 
 
 def jobs() -> int:
-    """Parallel ngspice processes: ANABIST_JOBS, else the number of cores."""
-    return int(os.environ.get("ANABIST_JOBS", 0)) or os.cpu_count() or 1
+    """Parallel ngspice processes: ANABIST_JOBS, else the cores this process may run on
+    (taskset and cgroup CPU sets count; os.cpu_count() would see the whole machine)."""
+    if int(os.environ.get("ANABIST_JOBS", 0)):
+        return int(os.environ["ANABIST_JOBS"])
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:          # not Linux
+        return os.cpu_count() or 1
 
 
 # ---------------------------------------------------------------- rendering
@@ -59,7 +65,9 @@ def render(bench: Path, **ctx) -> str:
     """Render a Jinja2 bench; common macros live in anabist/decks (``common.j2``).
 
     ``lib`` (the combined model library) is supplied; ``corner`` should be given by the
-    caller. An undefined variable is one line naming the bench and the variable.
+    caller. ``kit_load="lib"`` (or ANABIST_KIT_LOAD=lib) makes the common header load the kit
+    by ``.lib`` (slow: for the equality test and ``make bench``) instead of the section's
+    lines. An undefined variable is one line naming the bench and the variable.
     """
     bench = Path(bench)
     env = jinja2.Environment(
@@ -67,6 +75,8 @@ def render(bench: Path, **ctx) -> str:
         undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
         trim_blocks=True, lstrip_blocks=True)
     ctx.setdefault("lib", str(pdk.lib_path()))
+    env.globals["lib_section"] = pdk.lib_section
+    env.globals["kit_load"] = ctx.pop("kit_load", os.environ.get("ANABIST_KIT_LOAD", "sections"))
     try:
         return env.get_template(bench.name).render(**ctx)
     except jinja2.UndefinedError as e:

@@ -16,8 +16,14 @@ from pathlib import Path
 from . import AnabistError, SPECS
 
 TABLE = SPECS / "table.csv"
-COLUMNS = ("id", "release", "block", "parameter", "condition", "brief", "limit", "unit", "bound", "reason")
+COLUMNS = ("id", "release", "block", "parameter", "condition", "brief", "limit", "unit", "bound", "asks",
+           "reason")
 BOUNDS = ("min", "max", "note")
+# ``asks``: the weakest view whose measurement counts for the row. ``any``: every view a lab
+# grades (schematic, transistor, extracted, ...) except an estimate; ``layout``: only the drawn
+# and extracted cell (an area from a device-area estimate does not count).
+ASKS = {"any": None, "layout": ("layout", "pex_c", "pex_rc")}
+WEAK_VIEWS = ("estimate",)
 
 
 @dataclass(frozen=True)
@@ -31,6 +37,7 @@ class Row:
     limit: float     # NaN for note rows
     unit: str
     bound: str
+    asks: str        # the weakest view that counts (ASKS)
     reason: str
 
     def passes(self, value: float | None) -> bool:
@@ -46,6 +53,20 @@ class Row:
         if self.bound == "max":
             return self.limit - value
         return math.nan
+
+    def counts(self, m: "Measurement") -> bool:
+        """Whether a measurement is in a view this row accepts (an estimate never is)."""
+        views = ASKS[self.asks]
+        return m.view not in WEAK_VIEWS and (views is None or m.view in views)
+
+    def meets_brief(self, value: float | None) -> bool:
+        """Whether a value meets the brief's own figure (rows without one: True)."""
+        if not self.brief or self.bound == "note":
+            return True
+        if value is None or not math.isfinite(value):
+            return False
+        b = float(self.brief)
+        return value >= b if self.bound == "min" else value <= b
 
     @property
     def limit_text(self) -> str:
@@ -63,6 +84,8 @@ def load(path: Path = TABLE) -> dict[str, Row]:
         for n, r in enumerate(reader, start=2):
             if r["bound"] not in BOUNDS:
                 raise AnabistError(f"{path}:{n}: bound '{r['bound']}' is not one of {BOUNDS}")
+            if r["asks"] not in ASKS:
+                raise AnabistError(f"{path}:{n}: asks '{r['asks']}' is not one of {tuple(ASKS)}")
             if r["id"] in rows:
                 raise AnabistError(f"{path}:{n}: row id '{r['id']}' is repeated")
             try:

@@ -23,7 +23,7 @@ def deck(name, corner=corners.TYPICAL, timeout=120, expects=(), **kw):
 # ---------------------------------------------------------------- rendering
 def test_render_header_has_kit_corner_and_supply():
     text = sim.render(DECKS / "divider.spice.j2", corner=corners.SLOW, vin=1, r1=1e3, r2=3e3)
-    assert f'.lib "{pdk.lib_path()}" ss' in text
+    assert "\n".join(pdk.lib_section("ss")) in text and ".lib " not in text
     assert ".temp 125" in text and ".param vdd=1.62" in text
 
 
@@ -108,9 +108,9 @@ def test_fixed_seed_repeats_exactly(runs, tmp_path):
 
 # ---------------------------------------------------------------- spec checking
 def test_check_reports_worst_case_and_margin():
-    rows = [spec.Row("x.gain", "1", "x", "gain", "", "", 15, "dB", "min", ""),
-            spec.Row("x.nf", "1", "x", "NF", "", "3", 3, "dB", "max", ""),
-            spec.Row("x.p", "1", "x", "P", "", "", math.nan, "mW", "note", "")]
+    rows = [spec.Row("x.gain", "1", "x", "gain", "", "", 15, "dB", "min", "any", ""),
+            spec.Row("x.nf", "1", "x", "NF", "", "3", 3, "dB", "max", "any", ""),
+            spec.Row("x.p", "1", "x", "P", "", "", math.nan, "mW", "note", "any", "")]
     ms = [spec.Measurement("x.gain", 18, "tt"), spec.Measurement("x.gain", 16.5, "ss"),
           spec.Measurement("x.nf", 2.0, "tt"), spec.Measurement("x.nf", None, "ff", detail="deck.spice: did not converge"),
           spec.Measurement("x.p", 9.0, "tt")]
@@ -202,8 +202,8 @@ def test_cli_unknown_lab_is_one_line():
 
 
 def test_release_table_splits_schematic_and_post_layout_worst():
-    rows = [spec.Row("x.gain", "1", "x", "gain", "", "15", 15, "dB", "min", ""),
-            spec.Row("y.nf", "2", "y", "NF", "", "", 3, "dB", "max", "")]
+    rows = [spec.Row("x.gain", "1", "x", "gain", "", "15", 15, "dB", "min", "any", ""),
+            spec.Row("y.nf", "2", "y", "NF", "", "", 3, "dB", "max", "any", "")]
     ms = [spec.Measurement("x.gain", 18, "tt"), spec.Measurement("x.gain", 16.5, "ss"),
           spec.Measurement("x.gain", 17, "mc(30)"), spec.Measurement("x.gain", 15.5, "ss", "pex_rc"),
           spec.Measurement("y.nf", 2.0, "tt")]
@@ -215,3 +215,16 @@ def test_release_table_splits_schematic_and_post_layout_worst():
     assert spec.replace_between(doc, "t", "new") == "a\n<!-- t:begin -->\nnew\n<!-- t:end -->\nb\n"
     with pytest.raises(AnabistError):
         spec.replace_between("no markers", "t", "x")
+
+
+def test_extracted_capacitors_are_written_in_one_order():
+    """Magic's hash order of coupling capacitors is undone: a shuffled extraction gives the
+    same netlist, and no capacitor leaves its subckt."""
+    a = (".subckt top a b\nC0 b a 1f\nR0 a a.n0 2\nC1 a vss 3f $ **FLOATING\nC2 vss b 2f\nX1 a b sub\n.ends\n"
+         ".subckt sub p q\nC0 q p 5f\n.ends\n")
+    b = (".subckt top a b\nC0 vss b 2f\nR0 a a.n0 2\nC1 a b 1f\nC2 a vss 3f $ **FLOATING\nX1 a b sub\n.ends\n"
+         ".subckt sub p q\nC0 p q 5f\n.ends\n")
+    ca, cb = layout.canonical_caps(a), layout.canonical_caps(b)
+    assert ca == cb
+    assert ca.splitlines()[1:4] == ["Cx0 a b 1f", "R0 a a.n0 2", "Cx1 a vss 3f $ **FLOATING"]
+    assert ca.splitlines()[8] == "Cx3 p q 5f"

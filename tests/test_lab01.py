@@ -16,8 +16,8 @@ VIEWS = ("schematic", "pex_c", "pex_rc")
 
 
 @pytest.fixture(scope="module")
-def graded():
-    return LAB.grade(quiet=True)
+def graded(reference):
+    return reference(LAB)
 
 
 def by_row(report):

@@ -129,8 +129,8 @@ def test_the_committed_logic_is_what_yosys_makes_of_sar_logic_v(tmp_path):
 
 # ---------------------------------------------------------------- grading
 @pytest.fixture(scope="module")
-def graded():
-    return LAB.grade(quiet=True)
+def graded(reference):
+    return reference(LAB)
 
 
 def by_row(report):

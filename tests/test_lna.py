@@ -12,8 +12,8 @@ LNA = lab.find("00")
 
 
 @pytest.fixture(scope="module")
-def graded():
-    return LNA.grade(quiet=True)
+def graded(reference):
+    return reference(LNA)
 
 
 def test_reference_meets_every_row_at_short_form_corners(graded):

@@ -1,0 +1,91 @@
+"""``make bench``: how long ngspice takes to load the kit, and how long each lab takes to grade.
+
+Printed in one run, side by side, with ``nproc``:
+
+1. the load time of one small deck (one of each device, tests/cases/decks/kitload.spice.j2)
+   with ``.lib FILE SECTION`` against the common header (the section's lines written out),
+   per section, the median of ``repeat`` runs, one ngspice at a time;
+2. the short-form grade time of each lab's reference with the header, and (unless
+   ``lib_grades`` is off) again with ``.lib``, as absolute figures and ratios.
+
+A benchmark, not a test: nothing here is judged against a time.
+"""
+
+from __future__ import annotations
+
+import os
+import statistics
+import time
+
+from . import BUILD, ROOT, corners, pdk, sim
+
+BENCH_DECK = ROOT / "tests" / "cases" / "decks" / "kitload.spice.j2"
+SECTIONS = ("tt", "tt_mm", "ss", "ff")
+
+
+def _load_times(section: str, load: str, repeat: int) -> list[float]:
+    process, _, mm = section.partition("_")
+    corner = corners.Corner(process, 1.8, 27, mismatch=bool(mm))
+    text = sim.render(BENCH_DECK, corner=corner, cells=str(pdk.stdcell_spice()),
+                      seeds=[1, 2, 3] if mm else [], kit_load=load)
+    out = []
+    for i in range(repeat):
+        r = sim.run([sim.Deck(f"{section}-{load}-{i}", text, source=str(BENCH_DECK), expects=("idn",))],
+                    BUILD / "bench" / "load", njobs=1, quiet=True)[0]
+        if not r.ok:
+            raise SystemExit(f"bench: {r.error}")
+        out.append(r.seconds)
+    return out
+
+
+def _grade(lab, load: str) -> float:
+    old = os.environ.get("ANABIST_KIT_LOAD")
+    os.environ["ANABIST_KIT_LOAD"] = load
+    try:
+        t0 = time.monotonic()
+        report, _ = lab.grade(quiet=True, tag=f"bench-{load}")
+        dt = time.monotonic() - t0
+    finally:
+        if old is None:
+            os.environ.pop("ANABIST_KIT_LOAD", None)
+        else:
+            os.environ["ANABIST_KIT_LOAD"] = old
+    if not report.passed:
+        print(f"  (note: {lab.name} did not pass with kit_load={load})")
+    return dt
+
+
+def main(labs_arg: str = "all", repeat: int = 3, lib_grades: bool = True) -> int:
+    from . import lab as labs
+    print(f"nproc {len(os.sched_getaffinity(0))} (machine: {os.cpu_count()} cores), "
+          f"parallel ngspice jobs {sim.jobs()}, ngspice {pdk.tool_version('ngspice')}")
+    print(f"\nkit load: {BENCH_DECK.relative_to(ROOT)} (nfet, pfet, res_high_po, cap_mim_m3_1, "
+          f"sky130_fd_sc_hd inverter; _mm: 3 seeds), median of {repeat}, one ngspice at a time")
+    print(f"  {'section':<8} {'.lib (s)':>9} {'header (s)':>11} {'ratio':>7}")
+    ratios = []
+    for section in SECTIONS:
+        a = statistics.median(_load_times(section, "lib", repeat))
+        b = statistics.median(_load_times(section, "sections", repeat))
+        ratios.append(a / b)
+        print(f"  {section:<8} {a:9.2f} {b:11.2f} {a / b:6.1f}x", flush=True)
+    print(f"  worst ratio {min(ratios):.1f}x (the issue's goal: at least 15x)")
+    if labs_arg == "none":
+        return 0
+    targets = labs.all_labs() if labs_arg == "all" else [labs.find(x) for x in labs_arg.split(",")]
+    print(f"\nshort-form grade of each reference ({'header and .lib' if lib_grades else 'header only'})")
+    print(f"  {'lab':<24} {'header (s)':>11}" + (f" {'.lib (s)':>9} {'ratio':>7}" if lib_grades else ""))
+    total = [0.0, 0.0]
+    for lab in targets:
+        b = _grade(lab, "sections")
+        total[0] += b
+        line = f"  {lab.name:<24} {b:11.1f}"
+        if lib_grades:
+            a = _grade(lab, "lib")
+            total[1] += a
+            line += f" {a:9.1f} {a / b:6.1f}x"
+        print(line, flush=True)
+    line = f"  {'all':<24} {total[0]:11.1f}"
+    if lib_grades:
+        line += f" {total[1]:9.1f} {total[1] / total[0]:6.1f}x"
+    print(line)
+    return 0

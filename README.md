@@ -12,7 +12,8 @@ after parasitic extraction.
 
 ```
 make setup     # installs the Python packages (requirements.txt); checks ngspice 45, Magic 8.3, netgen, Yosys, sky130A
-make test      # the test suite: every lab's short form, its layout checks and planted faults, and the core
+make test      # the test suite: every lab's short form, its layout checks and planted faults, and the core;
+               # then the open list (below), printed whether the tests passed or not
 ```
 
 `.ci/run` runs exactly these two. The main job:
@@ -21,6 +22,24 @@ make test      # the test suite: every lab's short form, its layout checks and p
 make grade     # grades every landed lab's reference (short form) and prints its spec table:
                # brief figure beside each limit, the value at each corner, worst case and margin
 ```
+
+### The open list and releases
+
+```
+make open          # python -m anabist open: every row of specs/table.csv without a passing
+                   # measurement in the short form (CI's), with its release and why
+make release N=3   # cut release 3: its table in this README and the git tag release-3
+make bench         # kit load time (.lib against the written-out section) and each lab's grade time
+```
+
+A row is *open* when it is not measured yet (no lab grades its block, or the checker gives it
+no measurement), measured and failing, measured only in a view weaker than its `asks` column
+(`layout` for area, DRC and LVS: an area from a device-area estimate does not count), or
+passing its limit but not the brief's own figure. `make test` ends by printing the list from
+the grades the tests made (a lab not graded in that run is listed as such); the list does not
+fail CI, a failing row of a landed lab does. **No release is cut while the list holds a row of
+that release or an earlier one**: `make release N=...` refuses and names the rows. Nothing else
+is skipped: no pytest skip or xfail stands in for the list (tests/test_status.py checks).
 
 The tools are the machine's own (ngspice 45, Magic 8.3.629, netgen 1.5, the sky130A kit under
 `$PDK_ROOT`); `make setup` installs nothing else than `requirements.txt` (numpy, scipy,
@@ -76,7 +95,7 @@ layout and after extraction. Written by `python -m anabist datasheet all` (do no
 | pd.range_typ | input range with one typical fit | - | >= 30 | dB | 30 (ss_1v62_125C) | 30 (ss_1v62_125C) | pass |
 | pd.range_mc | input range over mismatch | - | >= 30 | dB | 35 (mc(30)) | - | pass |
 | pd.cin | input capacitance | - | <= 50 | fF | 29.59 (ff_1v98_m40C) | 42.86 (ff_1v98_m40C) | pass |
-| pd.settle | settling time | - | <= 1000 | ns | 462.6 (ss_1v62_125C) | 510.9 (ss_1v62_125C) | pass |
+| pd.settle | settling time | - | <= 1000 | ns | 462.6 (ss_1v62_125C) | 510.6 (ss_1v62_125C) | pass |
 | pd.idd | supply current | - | <= 100 | uA | 51.45 (ff_1v98_m40C) | 51.33 (ff_1v98_m40C) | pass |
 | pd.area | area | - | <= 0.004 | mm2 | - | 0.003664 (layout) | pass |
 | pd.drc | DRC errors | - | <= 0 | count | - | 0 (layout) | pass |
@@ -108,11 +127,14 @@ file and what to fix, in the row it spoils.
     and wraps extracted netlists in the schematic's pin order;
   - `faults.py` plants faults;
   - `lab.py` loads a lab's checker and grades a design folder;
-  - `python -m anabist grade|faults|datasheet|check`.
+  - `status.py` keeps the reference grades of the CI form, lists the open rows, cuts releases;
+  - `bench.py` is `make bench`;
+  - `python -m anabist grade|faults|datasheet|open|release|bench|check`.
 - `labs/NN_name/` — `README.md` (handout), `reference/`, `template/`, `benches/` (Jinja2
   decks), `checker.py`, `datasheet.md` (generated, committed).
 - `specs/table.csv` — every row of the brief (with the brief's figure in `brief`) and the
-  rows we added: `id, release, block, parameter, condition, brief, limit, unit, bound, reason`.
+  rows we added: `id, release, block, parameter, condition, brief, limit, unit, bound, asks, reason`
+  (`asks`: the weakest view that counts, `any` or `layout`).
 - `tests/` — pytest, one module per lab plus `test_core.py`; `tests/cases/` holds the decks and
   designs the tests feed in.
 - `build/` — everything generated (decks, logs, extracted netlists, GDS-free Magic views,
@@ -129,8 +151,14 @@ run them in parallel, `ctx.layout_body(params)` to call the design's `layout.py`
 `ctx.layout_views(body, cell, schematic, subckt)` to draw, DRC, extract and LVS a cell and get
 the `schematic` / `pex_c` / `pex_rc` netlists that one bench includes by a single switch.
 
-Benches start with `{% import "common.j2" as c %}{{ c.header(lib, corner) }}` (the combined
-sky130 library at the corner's section, `.temp`, `.param vdd`), run every analysis of one
-corner in one ngspice session (loading the kit costs 3-4 s a process), and loop Monte Carlo
-samples inside one session with `{% call c.samples(seeds) %}...{% endcall %}` (`setseed` +
-`reset`): the seeds are fixed, so a run repeats exactly.
+Benches start with `{% import "common.j2" as c %}{{ c.header(lib, corner) }}`: the corner's
+section of the kit's combined `sky130.lib.spice`, written out as its own `.param` and
+`.include` lines (read from the kit at run time by `anabist.pdk.lib_section`, never copied
+into the repository), then `.temp` and `.param vdd`. ngspice loads those lines in about 0.3 s
+where `.lib FILE SECTION` takes 4-6 s, with the same models and the same mismatch draws
+(tests/test_kitload.py checks every section to 15 printed digits; `ANABIST_KIT_LOAD=lib` puts
+the `.lib` statement back). Benches still run every analysis of one corner in one ngspice
+session, and loop Monte Carlo samples inside one session with
+`{% call c.samples(seeds) %}...{% endcall %}` (`setseed` + `reset`): the seeds are fixed, so a
+run repeats exactly. Tests that read a lab's reference grade share one graded result per
+session (`reference` fixture in tests/conftest.py); faults run their own grade.

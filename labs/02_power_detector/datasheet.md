@@ -7,13 +7,13 @@ Result: **PASS**. Brief = the course brief's figure; limit = the row of specs/ta
 | row | parameter | condition | brief | limit | unit | schematic (min..max) | pex_c (min..max) | pex_rc (min..max) | layout (min..max) | worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | pd.range | input range | 2.1 GHz, within 1 dB of a third-order fit Pin(ln Vdet) made per corner; Vdet zeroed (RF-on minus RF-off reading, 1 ms each); error includes 3 sigma of the reading noise | 20 | >= 20 | dB | 35 | 35 | 35 | - | 35 | +15 | pass |
-| pd.fit_err | fit residual | 2.1 GHz, worst over a 20 dB range (-20..0 dBm), third-order fit Pin(ln Vdet) per corner, residual + 3 sigma reading noise | 1 | <= 1 | dB | 0.0681 .. 0.08342 | 0.07231 .. 0.08834 | 0.07232 .. 0.08835 | - | 0.08835 | +0.912 | pass |
+| pd.fit_err | fit residual | 2.1 GHz, worst over a 20 dB range (-20..0 dBm), third-order fit Pin(ln Vdet) per corner, residual + 3 sigma reading noise | 1 | <= 1 | dB | 0.0681 .. 0.08342 | 0.07231 .. 0.08835 | 0.07232 .. 0.08835 | - | 0.08835 | +0.912 | pass |
 | pd.range_fine | input range within 0.5 dB | 2.1 GHz, as pd.range with a 0.5 dB tolerance | - | >= 30 | dB | 32.5 | 30 .. 32.5 | 30 .. 32.5 | - | 30 | +0 | pass |
 | pd.range_typ | input range with one typical fit | 2.1 GHz, the cubic made at tt (same view) applied at every corner, within 1 dB including 3 sigma of the reading noise | - | >= 30 | dB | 30 .. 35 | 30 .. 35 | 30 .. 35 | - | 30 | +0 | pass |
 | pd.range_mc | input range over mismatch | 2.1 GHz, tt_mm local mismatch, fixed seeds, worst sample; typical fit, zeroed reading, within 1 dB including 3 sigma of the reading noise | - | >= 30 | dB | 35 | - | - | - | 35 | +5 | pass |
 | pd.cin | input capacitance | Im(Yin)/w at 2.1 GHz, RF off; the pin hangs on the LNA output and on R1 of the current generator | - | <= 50 | fF | 28.54 .. 29.59 | 41.58 .. 42.58 | 41.86 .. 42.86 | - | 42.86 | +7.14 | pass |
-| pd.settle | settling time | Vdet within 1 % of final (ripple averaged over one RF period) after RF off -> +5 dBm and +5 -> -30 dBm | - | <= 1000 | ns | 356.3 .. 462.6 | 396.7 .. 509.6 | 397.5 .. 510.9 | - | 510.9 | +489 | pass |
-| pd.idd | supply current | vdd pin with the bias current, RF off and over the sweep | - | <= 100 | uA | 17.09 .. 51.45 | 17.16 .. 51.33 | 17.15 .. 51.33 | - | 51.45 | +48.6 | pass |
+| pd.settle | settling time | Vdet within 1 % of final (ripple averaged over one RF period) after RF off -> +5 dBm and +5 -> -30 dBm | - | <= 1000 | ns | 356.3 .. 462.6 | 396 .. 510.3 | 398.2 .. 510.6 | - | 510.6 | +489 | pass |
+| pd.idd | supply current | vdd pin with the bias current, RF off and over the sweep | - | <= 100 | uA | 17.09 .. 51.45 | 17.15 .. 51.33 | 17.17 .. 51.33 | - | 51.45 | +48.6 | pass |
 | pd.area | area | layout bounding box | - | <= 0.004 | mm2 | - | - | - | 0.003664 | 0.003664 | +0.000336 | pass |
 | pd.drc | DRC errors | Magic drc(full) | - | <= 0 | count | - | - | - | 0 | 0 | +0 | pass |
 | pd.lvs | LVS mismatches | netgen vs the schematic with pins and sizes (0 = match uniquely) | - | <= 0 | count | - | - | - | 0 | 0 | +0 | pass |
@@ -49,12 +49,12 @@ The same sweeps judged on the fit residual alone (a noiseless reading; the rows 
 | row | tt schematic | tt pex_c | tt pex_rc | ss schematic | ss pex_c | ss pex_rc | ff schematic | ff pex_c | ff pex_rc |
 |---|---|---|---|---|---|---|---|---|---|
 | pd.range | 35 | 35 | 35 | 35 | 35 | 35 | 35 | 35 | 35 |
-| pd.fit_err | 0.0681 | 0.07231 | 0.07232 | 0.08342 | 0.08834 | 0.08835 | 0.07877 | 0.08324 | 0.08326 |
+| pd.fit_err | 0.0681 | 0.07231 | 0.07232 | 0.08342 | 0.08835 | 0.08835 | 0.07877 | 0.08324 | 0.08325 |
 | pd.range_fine | 32.5 | 32.5 | 32.5 | 32.5 | 30 | 30 | 32.5 | 32.5 | 32.5 |
 | pd.range_typ | 35 | 35 | 35 | 30 | 30 | 30 | 32.5 | 32.5 | 32.5 |
 | pd.cin | 28.98 | 41.99 | 42.27 | 28.54 | 41.58 | 41.86 | 29.59 | 42.58 | 42.86 |
-| pd.settle | 388.6 | 432.9 | 430.6 | 462.6 | 509.6 | 510.9 | 356.3 | 396.7 | 397.5 |
-| pd.idd | 32.11 | 32.11 | 32.15 | 17.09 | 17.16 | 17.15 | 51.45 | 51.33 | 51.33 |
+| pd.settle | 388.6 | 435.2 | 436.3 | 462.6 | 510.3 | 510.6 | 356.3 | 396 | 398.2 |
+| pd.idd | 32.11 | 32.12 | 32.12 | 17.09 | 17.15 | 17.17 | 51.45 | 51.33 | 51.33 |
 
 Corners tt_1v80_27C, ss_1v62_125C, ff_1v98_m40C; units as in the table above (dB, dB, dB, dB, fF, ns, uA).
 
@@ -65,8 +65,8 @@ Pin_dBm = c3*x**3 + c2*x**2 + c1*x + c0, x = ln(Vdet / 1 V), Vdet = (V(out) - V(
 | fit | made over dBm | c3 | c2 | c1 | c0 |
 |---|---|---|---|---|---|
 | typical (tt_1v80_27C, schematic) | -30 .. 5 | 0.0395105 | 0.723286 | 8.70215 | 13.2462 |
-| typical (tt_1v80_27C, pex_c) | -30 .. 5 | 0.0391393 | 0.720055 | 8.70084 | 13.5006 |
-| typical (tt_1v80_27C, pex_rc) | -30 .. 5 | 0.0391383 | 0.720047 | 8.70087 | 13.5012 |
+| typical (tt_1v80_27C, pex_c) | -30 .. 5 | 0.0391379 | 0.720033 | 8.70074 | 13.5005 |
+| typical (tt_1v80_27C, pex_rc) | -30 .. 5 | 0.0391364 | 0.720018 | 8.70074 | 13.501 |
 
 Layout: 62.53 x 58.60 um, DRC 0, LVS match uniquely.
 

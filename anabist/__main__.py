@@ -125,7 +125,7 @@ def main(argv=None) -> int:
     r.set_defaults(func=_release)
     b = sub.add_parser("bench", help="kit load time (.lib vs the written-out section) and each lab's grade time")
     b.add_argument("--labs", default="all", help="labs to grade (comma-separated numbers, 'all' or 'none')")
-    b.add_argument("--repeat", type=int, default=3, help="load-time runs per way and section (median)")
+    b.add_argument("--repeat", type=int, default=5, help="load-time runs per way and section (median)")
     b.add_argument("--no-lib-grades", action="store_true", help="skip grading each lab again with .lib")
     b.set_defaults(func=_bench)
     c = sub.add_parser("check", help="check the kit and the tools")

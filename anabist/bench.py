@@ -2,9 +2,11 @@
 
 Printed in one run, side by side, with ``nproc``:
 
-1. the load time of one small deck (one of each device, tests/cases/decks/kitload.spice.j2)
-   with ``.lib FILE SECTION`` against the common header (the section's lines written out),
-   per section, the median of ``repeat`` runs, one ngspice at a time;
+1. the load time of the kit: a deck with one nfet_01v8 and one operating point
+   (tests/cases/decks/kit_only.spice.j2) with ``.lib FILE SECTION`` against the common
+   header (the section's lines written out), per section, the median of ``repeat`` runs, one
+   ngspice at a time; and the same for the equality test's deck (kitload.spice.j2: one of
+   each device and a sky130_fd_sc_hd inverter, whose cell library costs both ways alike);
 2. the short-form grade time of each lab's reference with the header, and (unless
    ``lib_grades`` is off) again with ``.lib``, as absolute figures and ratios.
 
@@ -19,18 +21,20 @@ import time
 
 from . import BUILD, ROOT, corners, pdk, sim
 
-BENCH_DECK = ROOT / "tests" / "cases" / "decks" / "kitload.spice.j2"
+DECKS = ROOT / "tests" / "cases" / "decks"
+LOAD_DECKS = {"kit_only": "one nfet_01v8, op", "kitload": "one of each device + sky130_fd_sc_hd inverter; _mm: 3 seeds"}
 SECTIONS = ("tt", "tt_mm", "ss", "ff")
 
 
-def _load_times(section: str, load: str, repeat: int) -> list[float]:
+def _load_times(deck: str, section: str, load: str, repeat: int) -> list[float]:
     process, _, mm = section.partition("_")
     corner = corners.Corner(process, 1.8, 27, mismatch=bool(mm))
-    text = sim.render(BENCH_DECK, corner=corner, cells=str(pdk.stdcell_spice()),
+    bench = DECKS / f"{deck}.spice.j2"
+    text = sim.render(bench, corner=corner, cells=str(pdk.stdcell_spice()),
                       seeds=[1, 2, 3] if mm else [], kit_load=load)
     out = []
     for i in range(repeat):
-        r = sim.run([sim.Deck(f"{section}-{load}-{i}", text, source=str(BENCH_DECK), expects=("idn",))],
+        r = sim.run([sim.Deck(f"{deck}-{section}-{load}-{i}", text, source=str(bench), expects=("idn",))],
                     BUILD / "bench" / "load", njobs=1, quiet=True)[0]
         if not r.ok:
             raise SystemExit(f"bench: {r.error}")
@@ -55,20 +59,22 @@ def _grade(lab, load: str) -> float:
     return dt
 
 
-def main(labs_arg: str = "all", repeat: int = 3, lib_grades: bool = True) -> int:
+def main(labs_arg: str = "all", repeat: int = 5, lib_grades: bool = True) -> int:
     from . import lab as labs
     print(f"nproc {len(os.sched_getaffinity(0))} (machine: {os.cpu_count()} cores), "
           f"parallel ngspice jobs {sim.jobs()}, ngspice {pdk.tool_version('ngspice')}")
-    print(f"\nkit load: {BENCH_DECK.relative_to(ROOT)} (nfet, pfet, res_high_po, cap_mim_m3_1, "
-          f"sky130_fd_sc_hd inverter; _mm: 3 seeds), median of {repeat}, one ngspice at a time")
-    print(f"  {'section':<8} {'.lib (s)':>9} {'header (s)':>11} {'ratio':>7}")
-    ratios = []
-    for section in SECTIONS:
-        a = statistics.median(_load_times(section, "lib", repeat))
-        b = statistics.median(_load_times(section, "sections", repeat))
-        ratios.append(a / b)
-        print(f"  {section:<8} {a:9.2f} {b:11.2f} {a / b:6.1f}x", flush=True)
-    print(f"  worst ratio {min(ratios):.1f}x (the issue's goal: at least 15x)")
+    print(f"\nkit load: ngspice wall time of a deck, .lib against the header, median of {repeat}, "
+          "one ngspice at a time")
+    print(f"  {'deck':<10} {'section':<8} {'.lib (s)':>9} {'header (s)':>11} {'ratio':>7}")
+    for deck, what in LOAD_DECKS.items():
+        ratios = []
+        for section in SECTIONS:
+            a = statistics.median(_load_times(deck, section, "lib", repeat))
+            b = statistics.median(_load_times(deck, section, "sections", repeat))
+            ratios.append(a / b)
+            print(f"  {deck:<10} {section:<8} {a:9.2f} {b:11.2f} {a / b:6.1f}x", flush=True)
+        print(f"  {deck}: {what}; worst ratio {min(ratios):.1f}x"
+              + (" (the issue's goal: at least 15x)" if deck == "kit_only" else ""))
     if labs_arg == "none":
         return 0
     targets = labs.all_labs() if labs_arg == "all" else [labs.find(x) for x in labs_arg.split(",")]

@@ -2,11 +2,12 @@
 PYTHON ?= python3
 LAB    ?= all
 N      ?= 200
+SUDO   ?= $(if $(filter 0,$(shell id -u)),,sudo)
 
 .PHONY: help setup check test open release bench grade mc full datasheets hand-analysis lna lab01 lab02 lab03 clean
 
 help:
-	@echo "make setup        install the Python packages, check ngspice 45, Magic 8.3, netgen, Yosys and sky130A"
+	@echo "make setup        install the Python packages and bubblewrap, check ngspice 45, Magic 8.3, netgen, Yosys, sky130A, the sandbox"
 	@echo "make test         the test suite (short form of every lab, planted faults, core), then the open list"
 	@echo "make open         the one list of rows without a passing measurement in the short form (grades what it must)"
 	@echo "make release N=3  cut release N (README table, git tag release-N); refused while a row of release <= N is open"
@@ -18,8 +19,11 @@ help:
 	@echo "make hand-analysis  regenerate specs/hand_analysis.md (the Release 1 milestone's analysis)"
 	@echo "make lna | lab01 | lab02 | lab03   grade one lab"
 
+# bubblewrap (Debian's package) is the sandbox every tool run on a design goes through
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@command -v bwrap >/dev/null || { $(SUDO) apt-get install -y -q bubblewrap >/dev/null \
+	  || { $(SUDO) apt-get update -q >/dev/null && $(SUDO) apt-get install -y -q bubblewrap >/dev/null; }; }
 	$(PYTHON) -m anabist check
 
 check:

@@ -9,6 +9,8 @@ The package is small and lab-agnostic:
 - ``layout``    Magic DRC/extraction and netgen LVS runners
 - ``faults``    planted faults (netlist and layout edits) that a checker must reject
 - ``lab``       loading a lab's checker and grading a design directory
+- ``rules``     what a design folder may hold (netlists, layout scripts); safe expressions
+- ``sandbox``   bubblewrap around every tool run on a design
 """
 
 from pathlib import Path
@@ -21,3 +23,12 @@ SPECS = ROOT / "specs"
 
 class AnabistError(Exception):
     """An error a student or CI should read as one line (no traceback)."""
+
+
+class DesignRefused(Exception):
+    """A design that is not graded at all: one line per cause (``reasons``). Not an
+    AnabistError, so that a checker's handling of a row's failure does not swallow it."""
+
+    def __init__(self, reasons: list[str]):
+        self.reasons = list(reasons)
+        super().__init__("; ".join(self.reasons))

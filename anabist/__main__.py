@@ -17,7 +17,8 @@ def _grade(args) -> int:
     for lab in targets:
         print(f"grading {lab.name} ({args.form} form{', fault ' + args.fault if args.fault else ''}) ...",
               file=sys.stderr, flush=True)
-        report, ctx = lab.grade(args.design, args.form, args.fault, n=args.mc, quiet=args.quiet)
+        rows = tuple(r for r in args.rows.split(",") if r) if args.rows else None
+        report, ctx = lab.grade(args.design, args.form, args.fault, n=args.mc, quiet=args.quiet, rows=rows)
         print(report.text())
         print(f"({ctx.data['seconds']:.0f} s)\n")
         ok &= report.passed
@@ -85,8 +86,10 @@ def _bench(args) -> int:
 
 
 def _check(args) -> int:
+    from . import sandbox
     for k, v in pdk.check().items():
         print(f"{k:<8} {v}")
+    print(f"{'sandbox':<8} {sandbox.state()}")
     return 0
 
 
@@ -99,6 +102,8 @@ def main(argv=None) -> int:
     g.add_argument("--form", choices=("short", "full"), default="short")
     g.add_argument("--fault", help="plant a named fault (see 'faults LAB')")
     g.add_argument("--mc", type=int, metavar="N", help="Monte Carlo samples (default: 30 short, 200 full)")
+    g.add_argument("--rows", metavar="ID,...", help="grade only these rows (e.g. cg.lvs,cg.drc): "
+                   "the benches no asked row needs are not run")
     g.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
     g.set_defaults(func=_grade)
     f = sub.add_parser("faults", help="list a lab's planted faults")

@@ -7,7 +7,8 @@ Printed in one run, side by side, with ``nproc``:
    header (the section's lines written out), per section, the median of ``repeat`` runs, one
    ngspice at a time; and the same for the equality test's deck (kitload.spice.j2: one of
    each device and a sky130_fd_sc_hd inverter, whose cell library costs both ways alike);
-2. the short-form grade time of each lab's reference with the header, and (unless
+2. the short-form grade time of each lab's reference with the header, in the sandbox and
+   again without it (``ANABIST_SANDBOX=off``: what the sandbox costs), and (unless
    ``lib_grades`` is off) again with ``.lib``, as absolute figures and ratios.
 
 A benchmark, not a test: nothing here is judged against a time.
@@ -42,20 +43,22 @@ def _load_times(deck: str, section: str, load: str, repeat: int) -> list[float]:
     return out
 
 
-def _grade(lab, load: str) -> float:
-    old = os.environ.get("ANABIST_KIT_LOAD")
-    os.environ["ANABIST_KIT_LOAD"] = load
+def _grade(lab, load: str, sandbox: str = "on") -> float:
+    env = {"ANABIST_KIT_LOAD": load, "ANABIST_SANDBOX": sandbox}
+    old = {k: os.environ.get(k) for k in env}
+    os.environ.update(env)
     try:
         t0 = time.monotonic()
-        report, _ = lab.grade(quiet=True, tag=f"bench-{load}")
+        report, _ = lab.grade(quiet=True, tag=f"bench-{load}-{sandbox}")
         dt = time.monotonic() - t0
     finally:
-        if old is None:
-            os.environ.pop("ANABIST_KIT_LOAD", None)
-        else:
-            os.environ["ANABIST_KIT_LOAD"] = old
+        for k, v in old.items():
+            if v is None:
+                os.environ.pop(k, None)
+            else:
+                os.environ[k] = v
     if not report.passed:
-        print(f"  (note: {lab.name} did not pass with kit_load={load})")
+        print(f"  (note: {lab.name} did not pass with kit_load={load}, sandbox {sandbox})")
     return dt
 
 
@@ -78,20 +81,25 @@ def main(labs_arg: str = "all", repeat: int = 5, lib_grades: bool = True) -> int
     if labs_arg == "none":
         return 0
     targets = labs.all_labs() if labs_arg == "all" else [labs.find(x) for x in labs_arg.split(",")]
-    print(f"\nshort-form grade of each reference ({'header and .lib' if lib_grades else 'header only'})")
-    print(f"  {'lab':<24} {'header (s)':>11}" + (f" {'.lib (s)':>9} {'ratio':>7}" if lib_grades else ""))
-    total = [0.0, 0.0]
+    from . import sandbox
+    print(f"\nshort-form grade of each reference: header in the sandbox, header without it"
+          f"{', .lib in the sandbox' if lib_grades else ''}\n  sandbox: {sandbox.state()}")
+    print(f"  {'lab':<24} {'sandbox (s)':>12} {'none (s)':>9} {'cost':>7}"
+          + (f" {'.lib (s)':>9} {'ratio':>7}" if lib_grades else ""))
+    total = [0.0, 0.0, 0.0]
     for lab in targets:
         b = _grade(lab, "sections")
+        n = _grade(lab, "sections", "off")
         total[0] += b
-        line = f"  {lab.name:<24} {b:11.1f}"
+        total[1] += n
+        line = f"  {lab.name:<24} {b:12.1f} {n:9.1f} {100 * (b / n - 1):+6.1f}%"
         if lib_grades:
             a = _grade(lab, "lib")
-            total[1] += a
+            total[2] += a
             line += f" {a:9.1f} {a / b:6.1f}x"
         print(line, flush=True)
-    line = f"  {'all':<24} {total[0]:11.1f}"
+    line = f"  {'all':<24} {total[0]:12.1f} {total[1]:9.1f} {100 * (total[0] / total[1] - 1):+6.1f}%"
     if lib_grades:
-        line += f" {total[1]:9.1f} {total[1] / total[0]:6.1f}x"
+        line += f" {total[2]:9.1f} {total[2] / total[0]:6.1f}x"
     print(line)
     return 0

@@ -5,12 +5,17 @@ A lab folder ``labs/NN_name/`` holds ``checker.py`` with:
     BLOCK = "current_generator"          # rows of specs/table.csv with this block
     TITLE = "Lab 1: RF test-current generator"
     FILES = ("generator.spice", ...)     # files a design folder must hold
+    INTERFACE = {"generator.spice": {"current_generator": ("in", "out", ...)}}   # checked by rules
+    EXTERNAL = {"sar_logic": Path(...)}  # optional: subckts the lab puts beside the design
     FAULTS = [Fault(...), ...]           # planted faults
     def measure(ctx) -> list[Measurement]
     def notes(ctx) -> str                # optional: datasheet text (figures, hand vs sim)
     def plots(ctx, outdir) -> list[Path] # optional: PNGs for the datasheet (build folder)
 
 and ``reference/`` (the solution), ``template/`` (the student's start), ``benches/``.
+
+A design folder is checked by anabist.rules before any bench runs (one line per cause, no row
+graded), and every tool run on a student's design goes through anabist.sandbox.
 """
 
 from __future__ import annotations
@@ -18,52 +23,42 @@ from __future__ import annotations
 import importlib.util
 import math
 import re
-import runpy
 import shutil
 import sys
 import time
-import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import AnabistError, BUILD, LABS
+from . import AnabistError, BUILD, DesignRefused, LABS
 from . import corners as corners_mod
-from . import layout, sim, spec
+from . import layout, pdk, rules, sandbox, sim, spec
 from .faults import Fault
 
 
 # ---------------------------------------------------------------- design parameters
 def read_params(path: Path) -> dict[str, float]:
-    """``.param`` values of a design netlist; an unset one (``?``, ``TODO``) is one line."""
-    if not path.is_file():
-        raise AnabistError(f"{_rel(path)}: file missing: the design folder must hold it")
-    out: dict[str, float] = {}
-    text = re.sub(r"\n\+", " ", path.read_text())
-    for line in text.splitlines():
-        if not re.match(r"^\s*\.param\s", line, re.I):
-            continue
-        body = re.sub(r"\$.*|;.*", "", line.split(None, 1)[1])
-        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", body):
-            try:
-                out[name] = float(re.sub(r"(?i)(meg|[fpnumkgt])$", lambda m: "e" + {
-                    "f": "-15", "p": "-12", "n": "-9", "u": "-6", "m": "-3", "k": "3", "meg": "6",
-                    "g": "9", "t": "12"}[m.group(1).lower()], value))
-            except ValueError:
-                raise AnabistError(f"{_rel(path)}: parameter '{name}' is not set ('{value}'): "
-                                   f"choose a value for it") from None
-    return out
+    """``.param`` values of a design netlist; an unset one (``?``, ``TODO``), one that is not a
+    finite number, or a file that cannot be read is one line."""
+    shown = _rel(path)
+    text, why = rules.read_text(path, shown)
+    if text is None:
+        raise AnabistError(why[0])
+    values, why = rules.params(text, shown)
+    if why:
+        raise AnabistError(why[0])
+    return values
 
 
 def numeric(path: Path, out: Path, params: dict[str, float] | None = None) -> Path:
     """Write a copy of a netlist with every ``{expression}`` evaluated and ``.param`` lines
-    dropped, for tools that do not evaluate parameters (netgen LVS)."""
+    dropped, for tools that do not evaluate parameters (netgen LVS). Expressions are evaluated
+    by anabist.rules (numbers, parameters, a few functions: never Python's eval)."""
     params = read_params(path) if params is None else params
-    names = {**params, "sqrt": math.sqrt, "pi": math.pi}
 
     def value(m: re.Match) -> str:
         try:
-            x = eval(m.group(1), {"__builtins__": {}}, names)  # noqa: S307 - design netlist expressions
-        except Exception as e:
+            x = rules.evaluate(m.group(1), params)
+        except ValueError as e:
             raise AnabistError(f"{_rel(path)}: cannot evaluate {{{m.group(1)}}}: {e}") from None
         return f"{x:.6g}"
 
@@ -90,6 +85,12 @@ class Context:
     quiet: bool = False
     origin: Path | None = None                 # the design folder as given (for messages)
     data: dict = field(default_factory=dict)   # curves kept for plots and notes
+    only: frozenset | None = None              # the rows asked for (None: every row of the lab)
+
+    def wants(self, *rows: str) -> bool:
+        """Whether any of these rows is graded now: a checker may skip the benches of rows
+        nobody asked for (``grade --rows``; a planted fault asks for the row that must catch it)."""
+        return self.only is None or any(r in self.only for r in rows)
 
     def src(self, filename: str) -> str:
         """How to name a design file in a message: the student's own path."""
@@ -107,22 +108,13 @@ class Context:
             print(f"  {msg}", file=sys.stderr, flush=True)
 
     def layout_body(self, params: dict, script: str = "layout.py", func: str = "tcl") -> str:
-        """Call ``func(params)`` of the design's layout script; it returns the Magic Tcl body.
-        An error in a student's script is one line naming the file and line."""
+        """Call ``func(params)`` of the design's layout script in its own sandboxed process; it
+        returns the Magic Tcl body. An error in a student's script (an exception, SystemExit,
+        an endless loop or endless output) is one line naming the file and line."""
         path = self.design / script
         if not path.is_file():
-            raise AnabistError(f"{_rel(path)}: file missing: the layout script must be in the design folder")
-        try:
-            ns = runpy.run_path(str(path), run_name="anabist_layout")
-            return ns[func](params)
-        except KeyError:
-            raise AnabistError(f"{self.src(script)}: defines no function {func}(params)") from None
-        except AnabistError:
-            raise
-        except Exception as e:
-            tb = traceback.extract_tb(e.__traceback__)
-            line = next((f.lineno for f in reversed(tb) if f.filename == str(path)), "?")
-            raise AnabistError(f"{self.src(script)}:{line}: {type(e).__name__}: {e}") from None
+            raise AnabistError(f"{self.src(script)}: file missing: the layout script must be in the design folder")
+        return layout.run_script(path, func, params, self.work / "layout_script", self.src(script))
 
     def draw(self, body: str, cell: str) -> layout.Signoff:
         """Build the cell from a Tcl body (after the fault's Tcl edit), then DRC and extract."""
@@ -179,16 +171,63 @@ class Lab:
     def rows(self) -> list[spec.Row]:
         return spec.block_rows(self.block)
 
-    def check_files(self, design: Path) -> None:
+    @property
+    def interface(self) -> dict[str, dict[str, tuple[str, ...]]]:
+        """Per design file, the subckts the benches instantiate and their pins in order."""
+        return getattr(self.module, "INTERFACE", {})
+
+    @property
+    def external(self) -> dict[str, Path]:
+        """Subckts the lab provides beside the design (name -> the netlist that defines it)."""
+        return getattr(self.module, "EXTERNAL", {})
+
+    def preflight(self, design: Path, shown: str) -> list[str]:
+        """Reasons, one line each, why a design folder is refused before any bench runs: a
+        missing file, a netlist or layout script against anabist.rules, or a netlist ngspice
+        cannot read (one parse of the design's subckts at tt, in the sandbox)."""
+        why: list[str] = []
         for f in getattr(self.module, "FILES", ()):
-            if not (design / f).is_file():
-                raise AnabistError(f"{_rel(design)}: no {f}: a design folder for {self.name} must hold it")
+            path, name = design / f, f"{shown}/{f}"
+            if not path.is_file():
+                why.append(f"{name}: file missing: a design folder for {self.name} must hold it")
+            elif f.endswith(".spice"):
+                why += rules.check_netlist(path, name, self.interface.get(f, {}), tuple(self.external))
+            elif f.endswith(".py"):
+                why += rules.check_python(path, name)
+        return why or self._parse(design, shown)
+
+    def _parse(self, design: Path, shown: str) -> list[str]:
+        """ngspice reads the design (and what the lab puts beside it) and builds each subckt."""
+        files = [f for f in self.interface if self.interface[f]]
+        if not files:
+            return []
+        includes = [str(p) for p in self.external.values()]
+        if any(str(p).endswith(".spice") for p in self.external.values()):
+            includes.insert(0, str(pdk.stdcell_spice()))
+        includes += [str((design / f).resolve()) for f in files]
+        xs = [f"xsmoke{i} " + " ".join(f"smoke{i}_{p}" for p in pins) + f" {name}"
+              for i, (name, pins) in enumerate((n, p) for f in files for n, p in self.interface[f].items())]
+        text = sim.render(sim.DECKS / "parse.spice.j2", corner=corners_mod.corners("short")[0],
+                          includes=includes, instances=xs)
+        deck = sim.Deck("parse", text, source=f"{shown}/{files[0]}", timeout=300)
+        res = sim.run([deck], BUILD / self.name / "parse" / design.parent.name, quiet=True)[0]
+        return [] if res.ok else [res.error]
 
     def grade(self, design: Path | None = None, form: str = "short", fault: str | None = None,
-              n: int | None = None, quiet: bool = False, tag: str | None = None) -> tuple[spec.Report, Context]:
+              n: int | None = None, quiet: bool = False, tag: str | None = None,
+              rows: tuple[str, ...] | None = None) -> tuple[spec.Report, Context]:
+        """Grade a design folder (the reference when None). A student's folder is checked by
+        anabist.rules and graded only inside the sandbox; a refused one gets a report whose
+        ``refused`` holds one line per cause and no row graded. ``rows``: grade only these
+        (the checker skips the benches no asked row needs)."""
+        if rows is not None:
+            unknown = sorted(set(rows) - {r.id for r in self.rows()})
+            if unknown:
+                raise AnabistError(f"{self.name} has no row {', '.join(unknown)}: its rows are "
+                                   f"{', '.join(r.id for r in self.rows())}")
         src = Path(design) if design else self.folder / "reference"
-        if not src.is_dir():
-            raise AnabistError(f"{src}: no such design folder")
+        student = design is not None
+        shown = _rel(src)
         f = None
         if fault:
             if fault not in self.faults:
@@ -200,26 +239,37 @@ class Lab:
         if work.exists():
             shutil.rmtree(work)
         copy = work / "design"
-        shutil.copytree(src, copy, ignore=shutil.ignore_patterns("__pycache__"))
-        if f and f.apply:
-            f.apply(copy)
-        ctx = Context(self, copy, form, corners_mod.corners(form), corners_mod.seeds(form, n), work,
-                      fault=f, quiet=quiet, origin=src)
-        title = f"{self.title} [{'reference' if design is None else _rel(src)}" \
+        title = f"{self.title} [{'reference' if design is None else shown}" \
                 f"{', fault ' + fault if fault else ''}, {form} form]"
-        rows = self.rows()
+        only = frozenset(rows) if rows is not None else None
+        rows = [r for r in self.rows() if only is None or r.id in only]
+        if only is not None:
+            title = title[:-1] + f", rows {', '.join(r.id for r in rows)}]"
+        ctx = Context(self, copy, form, corners_mod.corners(form), corners_mod.seeds(form, n), work,
+                      fault=f, quiet=quiet, origin=src, only=only)
         t0 = time.monotonic()
+        why = rules.check_folder(src, shown)
+        if not why:
+            shutil.copytree(src, copy, symlinks=True, ignore=shutil.ignore_patterns("__pycache__"))
+            if f and f.apply:
+                f.apply(copy)
         try:
-            self.check_files(copy)
-            measured = self.module.measure(ctx)
+            with sandbox.policy(student):
+                why = why or self.preflight(copy, shown)
+                measured = [] if why else self.module.measure(ctx)
+        except DesignRefused as e:
+            why = e.reasons
         except AnabistError as e:
             # The whole design could not be measured: every row fails with that one reason,
             # naming the student's folder rather than the graded copy.
-            msg = str(e).replace(_rel(copy), _rel(src))
-            measured = [spec.Measurement(r.id, None, "-", "-", msg) for r in rows]
-        report = spec.check(rows, measured, title)
+            why = why or [str(e).replace(_rel(copy), shown)]
+        if why:
+            why = [w.replace(_rel(copy), shown) for w in why]
+            measured = [spec.Measurement(r.id, None, "-", "-", why[0]) for r in rows]
+        report = spec.check(rows, [m for m in measured if only is None or m.row in only], title)
+        report.refused = why
         ctx.data["seconds"] = time.monotonic() - t0
-        if design is None and fault is None and form == "short" and n is None:
+        if design is None and fault is None and form == "short" and n is None and only is None:
             from . import status       # the CI form's reference grade, kept for the open list
             status.store(self, report)
         return report, ctx

@@ -7,37 +7,94 @@ and read its answers from sentinel lines, since Magic exits 0 even when its scri
 
 from __future__ import annotations
 
+import json
 import re
-import subprocess
+import shutil
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import AnabistError
-from . import pdk
+from . import AnabistError, DesignRefused
+from . import pdk, sandbox
 
 DONE = "ANABIST_DONE"
 
 
+def _run(argv: list[str], workdir: Path, log: Path, timeout: float, who: str, tool: str,
+         reads=()) -> int:
+    """Run a tool in the sandbox with workdir writable, its output into ``log``; the exit code.
+    A time-out or a run the sandbox's limits stopped is one line."""
+    rc = sandbox.run(argv, workdir, log, sandbox.TOOL, timeout, reads=reads)
+    if rc is None:
+        raise AnabistError(f"{who}: {tool} timed out after {timeout:g} s")
+    stopped = sandbox.killed_by(rc, sandbox.TOOL)
+    if stopped:
+        raise AnabistError(f"{who}: {tool} {stopped}")
+    return rc
+
+
+def _read(log: Path) -> str:
+    with open(log, errors="replace") as f:
+        return f.read(LOG_LIMIT)
+
+
+LOG_LIMIT = 64 << 20
+
+
 def run_magic(script: str, workdir: Path, name: str, timeout: float = 600, who: str = "") -> str:
-    """Run a Magic Tcl script in batch; return its log. Raise one line if it stopped early."""
+    """Run a Magic Tcl script in batch (in the sandbox); return its log. Raise one line if it
+    stopped early."""
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.tcl"
     path.write_text(script.rstrip() + f"\nputs {DONE}\nquit -noprompt\n")
     pdk.tool_version("magic")
-    try:
-        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), path.name],
-                           cwd=workdir, capture_output=True, text=True, timeout=timeout,
-                           stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise AnabistError(f"{who or path}: Magic timed out after {timeout:g} s") from None
-    log = p.stdout + p.stderr
-    (workdir / f"{name}.log").write_text(log)
+    logpath = workdir / f"{name}.log"
+    _run(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), path.name], workdir, logpath,
+         timeout, who or str(path), "Magic")
+    log = _read(logpath)
     if DONE not in log:
         errs = [ln.strip() for ln in log.splitlines()
                 if re.search(r"^Error|error|invalid command|can't read|wrong # args", ln)
                 and "RLIMIT" not in ln]
-        raise AnabistError(f"{who or path}: Magic stopped before the end: {errs[0] if errs else 'see ' + str(workdir / (name + '.log'))}")
+        raise AnabistError(f"{who or path}: Magic stopped before the end: {errs[0] if errs else 'see ' + str(logpath)}")
     return log
+
+
+RUNNER = Path(__file__).resolve().parent / "script_runner.py"
+
+
+def run_script(script: Path, func: str, params: dict, workdir: Path, who: str, timeout: float = 300) -> str:
+    """``func(params)`` of a design's layout script, run in its own sandboxed process (a
+    Python that may write only ``workdir``, 30 CPU seconds, 64 MiB of output); the Tcl text
+    it returns. An exception in the script is an AnabistError (the layout's rows fail, the
+    schematic is still graded); SystemExit, an endless loop, endless output or a crash refuse
+    the design (DesignRefused). Either is one line naming the script and, where Python knows
+    it, the line."""
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    (workdir / "params.json").write_text(json.dumps(params))
+    argv = [sys.executable, "-I", str(RUNNER), str(Path(script).resolve()), func,
+            str(workdir / "params.json"), str(workdir)]
+    log = workdir / "print.log"
+    rc = sandbox.run(argv, workdir, log, sandbox.SCRIPT, timeout, reads=(Path(script).resolve(),))
+    if rc is None:
+        raise DesignRefused([f"{who}: did not finish in {timeout:g} s (an endless loop?)"])
+    stopped = sandbox.killed_by(rc, sandbox.SCRIPT)
+    if stopped:
+        raise DesignRefused([f"{who}: {stopped}"])
+    try:
+        result = json.loads((workdir / "result.json").read_text())
+    except (OSError, ValueError):
+        raise DesignRefused([f"{who}: stopped without a result (exit {rc})"]) from None
+    if "error" in result:
+        line = f":{result['line']}" if result.get("line") else ""
+        msg = f"{who}{line}: {result['error']}"
+        raise DesignRefused([msg]) if result.get("refuse") else AnabistError(msg)
+    body = workdir / "body.tcl"
+    if not body.is_file():
+        raise AnabistError(f"{who}: returned no Tcl text")
+    return body.read_text(errors="replace")
 
 
 def build(body: str, cell: str, workdir: Path, who: str = "") -> Path:
@@ -146,13 +203,9 @@ def lvs(layout: Path, cell: str, schematic: Path, schem_cell: str, workdir: Path
     """netgen LVS with the kit's setup; netgen always exits 0, so its report is read."""
     pdk.tool_version("netgen")
     rpt = workdir / f"lvs_{cell}.out"
-    try:
-        p = subprocess.run(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{schematic} {schem_cell}",
-                            str(pdk.netgen_setup()), str(rpt)], cwd=workdir, capture_output=True,
-                           text=True, timeout=600, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise AnabistError(f"{cell}: netgen timed out after 600 s") from None
-    (workdir / f"lvs_{cell}.log").write_text(p.stdout + p.stderr)
+    _run(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{schematic} {schem_cell}",
+          str(pdk.netgen_setup()), str(rpt)], workdir, workdir / f"lvs_{cell}.log", 600, cell, "netgen",
+         reads=(Path(layout), Path(schematic)))
     text = rpt.read_text() if rpt.is_file() else ""
     return parse_lvs(text, rpt)
 

@@ -17,8 +17,6 @@ import math
 import os
 import re
 import shutil
-import signal
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -29,7 +27,7 @@ import jinja2
 import numpy as np
 
 from . import AnabistError, ROOT
-from . import pdk
+from . import pdk, sandbox
 
 DECKS = Path(__file__).resolve().parent / "decks"
 DEFAULT_TIMEOUT = 900.0
@@ -158,6 +156,9 @@ _CAUSES = [
     (r"Too (few|many) parameters for subcircuit type \"(\S+)\" \(instance: (\S+)\)",
      lambda m: f"instance {m.group(3)[1:] if m.group(3).startswith('xx') else m.group(3)} has too {m.group(1)} "
                f"pins for subckt {m.group(2)}: make its node list match '.subckt {m.group(2)} ...'"),
+    (r"Mismatch: (\d+) formal but (\d+) actual params",
+     lambda m: f"an instance gives {m.group(2)} parameter(s) to a subckt that takes {m.group(1)}: "
+               "give only the parameters its .subckt line declares"),
     (r"[Cc]ould not find a valid modelname.*?\n?.*?(\S+)",
      lambda m: "a device names a model the kit does not have: check the device name (e.g. sky130_fd_pr__nfet_01v8)"),
     (r"[Uu]ndefined parameter \[?(\w+)\]?",
@@ -188,6 +189,10 @@ def diagnose(log: str) -> str | None:
 
 
 # ---------------------------------------------------------------- running
+_INCLUDE = re.compile(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', re.I | re.M)
+LOG_LIMIT = 64 << 20        # the most of an ngspice log that is read back
+
+
 def _run_one(deck: Deck, root: Path) -> Result:
     d = root / deck.name
     if d.exists():
@@ -198,28 +203,29 @@ def _run_one(deck: Deck, root: Path) -> Result:
     t0 = time.monotonic()
     res = Result(deck, d)
     who = deck.source or f"{deck.name}/deck.spice"
-    proc = subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=d, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True,
-                            start_new_session=True)
-    try:
-        log, _ = proc.communicate(timeout=deck.timeout)
-    except subprocess.TimeoutExpired:
-        os.killpg(proc.pid, signal.SIGKILL)
-        log, _ = proc.communicate()
+    # ngspice runs in the sandbox: it reads the deck's includes and writes only its folder
+    reads = tuple(Path(p) for p in _INCLUDE.findall(deck.text) if Path(p).is_absolute())
+    logpath = d / "ngspice.log"
+    rc = sandbox.run(["ngspice", "-b", "deck.spice"], d, logpath, sandbox.TOOL, deck.timeout, reads=reads)
+    if rc is None:
         res.error = f"{who}: timed out after {deck.timeout:g} s (simulation too long or stuck)"
     res.seconds = time.monotonic() - t0
-    (d / "ngspice.log").write_text(log)
+    with open(logpath, errors="replace") as f:
+        log = f.read(LOG_LIMIT)
     res.values = parse_values(log)
     if res.error is None:
+        stopped = sandbox.killed_by(rc, sandbox.TOOL)
         cause = diagnose(log)
         missing = [k for k in deck.expects if not any(
             np.all(np.isfinite(np.atleast_1d(v))) for v in res.values.get(k, []))]
-        if cause and (missing or not deck.expects):
+        if stopped and (missing or not deck.expects):
+            res.error = f"{who}: ngspice {stopped}"
+        elif cause and (missing or not deck.expects):
             res.error = f"{who}: {cause}"
         elif missing:
-            res.error = f"{who}: the bench produced no {', '.join(missing)} (ngspice exit {proc.returncode})"
-        elif proc.returncode not in (0, None) and not res.values:
-            res.error = f"{who}: ngspice exited with {proc.returncode}"
+            res.error = f"{who}: the bench produced no {', '.join(missing)} (ngspice exit {rc})"
+        elif rc not in (0, None) and not res.values:
+            res.error = f"{who}: ngspice exited with {rc}"
     return res
 
 

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import csv
 import math
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -153,10 +154,11 @@ class Verdict:
 class Report:
     title: str
     verdicts: list[Verdict]
+    refused: list[str] = field(default_factory=list)   # why no row could be graded, a line per cause
 
     @property
     def passed(self) -> bool:
-        return all(v.passed for v in self.verdicts if v.row.bound != "note" or v.measurements)
+        return not self.refused and all(v.passed for v in self.verdicts if v.row.bound != "note" or v.measurements)
 
     def failures(self) -> list[Verdict]:
         return [v for v in self.verdicts if not v.passed]
@@ -191,14 +193,25 @@ class Report:
         return _fmt(pick.value)
 
     def text(self) -> str:
+        """The terminal table; a reason that several rows share is printed once, below it
+        (``see [1]``), and a design that could not be graded at all is its reasons alone."""
+        if self.refused:
+            lines = [self.title] + [f"  refused: {w}" for w in self.refused]
+            lines.append(f"{self.title}: REFUSED ({len(self.refused)} reason{'s' if len(self.refused) > 1 else ''}; "
+                         f"no row of {len(self.verdicts)} graded)")
+            return "\n".join(lines)
         cols = self.columns()
         cols = cols if len(cols) <= self.MAX_COLUMNS else []
         views = {vw for _, vw in cols}
         names = [c if len(views) == 1 else f"{c} {vw}" for c, vw in cols]
         head = self.HEAD[:5] + names + self.HEAD[5:]
+        cells = [self._cells(v) for v in self.verdicts]
+        shared = [w for w, k in Counter(c[-1] for c, v in zip(cells, self.verdicts) if not v.passed).items()
+                  if k > 1 and len(w) > 40]
         rows = [head]
-        for v in self.verdicts:
-            c = self._cells(v)
+        for v, c in zip(self.verdicts, cells):
+            if not v.passed and c[-1] in shared:
+                c[-1] = f"see [{shared.index(c[-1]) + 1}]"
             rows.append(c[:5] + [self.value_at(v, col) for col in cols] + c[5:])
         width = [max(len(r[i]) for r in rows) for i in range(len(head) - 1)]
         lines = [self.title]
@@ -206,6 +219,7 @@ class Report:
             lines.append("  ".join(c.ljust(w) for c, w in zip(r, width)) + "  " + r[-1])
             if n == 0:
                 lines.append("  ".join("-" * w for w in width) + "  " + "-" * 17)
+        lines += [f"[{i}] {w}" for i, w in enumerate(shared, start=1)]
         lines.append(f"{self.title}: {'PASS' if self.passed else 'FAIL'} "
                      f"({sum(v.passed for v in self.verdicts)}/{len(self.verdicts)} rows)")
         return "\n".join(lines)

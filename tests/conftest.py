@@ -22,19 +22,26 @@ def reference():
     return get
 
 
-def untouched_template_fails_in_one_line_per_row(lab, netlist: str) -> None:
-    """Grading a lab's untouched template exits 1, no traceback, one FAIL line per row that
-    names the template's netlist and the unset parameter."""
+def untouched_template_is_refused_in_one_line(lab, netlist: str) -> None:
+    """Grading a lab's untouched template exits 1, no traceback, and one line that names the
+    template's netlist and its unset parameters; no row is graded."""
     import subprocess
-    prefix = lab.rows()[0].id.split(".")[0] + "."
     where = f"labs/{lab.name}/template"
     p = subprocess.run([sys.executable, "-m", "anabist", "grade", lab.name, "-q", "--design", where],
                        cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 1 and "Traceback" not in p.stdout + p.stderr
-    rows = [ln for ln in p.stdout.splitlines() if ln.startswith(prefix)]
-    assert len(rows) == len(lab.rows())
-    for ln in rows:
-        assert "FAIL" in ln and f"{where}/{netlist}: parameter" in ln
+    refused = [ln for ln in p.stdout.splitlines() if ln.startswith("  refused: ")]
+    assert len(refused) == 1, p.stdout
+    assert f"{where}/{netlist}:" in refused[0] and "not set ('?')" in refused[0]
+    assert f"REFUSED (1 reason; no row of {len(lab.rows())} graded)" in p.stdout
+
+
+def fault_rows(lab, fault: str, reads: dict) -> tuple[str, ...] | None:
+    """The rows a planted fault's own grade asks for: the row that must catch it and those the
+    test reads besides (``reads[fault]``; None there: every row)."""
+    if fault in reads and reads[fault] is None:
+        return None
+    return (lab.faults[fault].expect, *reads.get(fault, ()))
 
 
 def grade_sized_template(lab, tmp_path, netlist: str):

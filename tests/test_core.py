@@ -133,8 +133,10 @@ def test_read_params_and_unset_value(tmp_path):
     p.write_text(".param w1=2.5 l1=0.15u c=40f\n.param r1=?\n")
     with pytest.raises(AnabistError, match="parameter 'r1' is not set"):
         lab.read_params(p)
+    # ngspice strips a '$' comment from its own line before it joins the '+' line (checked
+    # with ngspice 45: r2 is defined)
     p.write_text(".param w1=2.5 l1=0.15u c=40f $ comment\n+ r2=1k\n")
-    assert lab.read_params(p) == pytest.approx({"w1": 2.5, "l1": 0.15e-6, "c": 40e-15})
+    assert lab.read_params(p) == pytest.approx({"w1": 2.5, "l1": 0.15e-6, "c": 40e-15, "r2": 1e3})
 
 
 def test_fault_edits_fail_loudly_when_out_of_date(tmp_path):

@@ -2,12 +2,14 @@
 schematic and both extracted views, the template and every planted fault are rejected by
 the row that should see them, with one-line reasons."""
 
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-from anabist import lab
-from conftest import grade_sized_template, untouched_template_fails_in_one_line_per_row
+from anabist import ROOT, lab
+from conftest import fault_rows, grade_sized_template, untouched_template_is_refused_in_one_line
 
 LAB = lab.find("01")
 CHK = LAB.module
@@ -82,8 +84,8 @@ def test_hand_analysis_matches_the_schematic(graded):
             assert h["ratio"] == pytest.approx(cv["ratio"][i], rel=3e-3), (corner, fx)
 
 
-def test_untouched_template_fails_in_one_line_per_row():
-    untouched_template_fails_in_one_line_per_row(LAB, "generator.spice")
+def test_untouched_template_is_refused_in_one_line():
+    untouched_template_is_refused_in_one_line(LAB, "generator.spice")
 
 
 def test_sized_template_without_layout_names_the_layout_script(tmp_path):
@@ -103,9 +105,13 @@ def test_faults_cover_the_brief():
                       "x_vss_short": "cg.lvs", "m2_spacing": "cg.drc"}
 
 
+# A fault's grade asks for the row that must catch it and the rows the test reads (None: all)
+READS = {"m2_spacing": ("cg.drc", "cg.lvs"), "r1_mis_sized": ("cg.drc", "cg.lvs", "cg.ratio_err")}
+
+
 @pytest.mark.parametrize("fault", sorted(LAB.faults))
 def test_planted_fault_is_rejected_by_its_row(fault):
-    report, _ = LAB.grade(fault=fault, quiet=True, n=4)
+    report, _ = LAB.grade(fault=fault, quiet=True, n=4, rows=fault_rows(LAB, fault, READS))
     failed = {v.row.id for v in report.failures()}
     assert LAB.faults[fault].expect in failed, report.text()
     rows = by_row(report)
@@ -117,3 +123,12 @@ def test_planted_fault_is_rejected_by_its_row(fault):
         assert all(rows["cg.ratio_err"].row.passes(m.value) for m in sch)
     if fault == "c2_halved":                   # im/itest near 4: about 100 % off
         assert value(report, "cg.ratio_err") > 50
+
+
+def test_grading_some_rows_runs_only_their_benches():
+    report, ctx = LAB.grade(quiet=True, rows=("cg.lvs", "cg.drc"), tag="test-rows")
+    assert [v.row.id for v in report.verdicts] == ["cg.drc", "cg.lvs"] and report.passed
+    assert "curves" not in ctx.data and not (ctx.work / "sim").exists()     # no bench simulated
+    p = subprocess.run([sys.executable, "-m", "anabist", "grade", "01", "--rows", "cg.nope"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode == 2 and p.stderr.strip().splitlines()[-1].startswith("anabist: 01_current_generator has no row cg.nope")

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from anabist import lab
-from conftest import grade_sized_template, untouched_template_fails_in_one_line_per_row
+from conftest import fault_rows, grade_sized_template, untouched_template_is_refused_in_one_line
 
 LAB = lab.find("02")
 CHK = LAB.module
@@ -135,8 +135,8 @@ def test_fit_is_written_with_the_design_and_reads_power_back(graded):
 
 
 # ---------------------------------------------------------------- templates and faults
-def test_untouched_template_fails_in_one_line_per_row():
-    untouched_template_fails_in_one_line_per_row(LAB, "detector.spice")
+def test_untouched_template_is_refused_in_one_line():
+    untouched_template_is_refused_in_one_line(LAB, "detector.spice")
 
 
 def test_sized_template_without_layout_names_the_layout_script(tmp_path):
@@ -157,9 +157,14 @@ def test_faults_cover_the_brief():
                       "s1_open": "pd.lvs", "vdd_s1_short": "pd.lvs"}
 
 
+# A fault's grade asks for the row that must catch it and the rows the test reads (None: all)
+READS = {"m2_spacing": ("pd.drc", "pd.lvs"), "cc_small_layout": ("pd.drc", "pd.lvs"),
+         "s1_open": ("pd.drc", "pd.lvs"), "vdd_s1_short": ("pd.drc", "pd.lvs"), "cc_small": None}
+
+
 @pytest.mark.parametrize("fault", sorted(LAB.faults))
 def test_planted_fault_is_rejected_by_its_row(fault, graded):
-    report, _ = LAB.grade(fault=fault, quiet=True, n=2)
+    report, _ = LAB.grade(fault=fault, quiet=True, n=2, rows=fault_rows(LAB, fault, READS))
     failed = {v.row.id for v in report.failures()}
     assert LAB.faults[fault].expect in failed, report.text()
     rows = by_row(report)

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from anabist import lab
-from conftest import untouched_template_fails_in_one_line_per_row
+from conftest import fault_rows, untouched_template_is_refused_in_one_line
 
 LAB = lab.find("03")
 CHK = LAB.module
@@ -176,8 +176,8 @@ def test_reference_figures_are_physical(graded):
     assert d["bounce"]["spread"] == 0 and d["bounce"]["dres"] < 0.1
 
 
-def test_untouched_template_fails_in_one_line_per_row():
-    untouched_template_fails_in_one_line_per_row(LAB, "sar_adc.spice")
+def test_untouched_template_is_refused_in_one_line():
+    untouched_template_is_refused_in_one_line(LAB, "sar_adc.spice")
 
 
 def test_faults_cover_the_issue():
@@ -185,9 +185,13 @@ def test_faults_cover_the_issue():
     assert expect == {"msb_unit_open": "adc.dnl", "comp_tail_shrunk": "adc.tdec", "switch_mis_sized": "adc.track"}
 
 
+# A fault's grade asks for the row that must catch it and the rows the test reads (None: all)
+READS: dict = {}
+
+
 @pytest.mark.parametrize("fault", sorted(LAB.faults))
 def test_planted_fault_is_rejected_by_its_row(fault):
-    report, ctx = LAB.grade(fault=fault, quiet=True, n=4)
+    report, ctx = LAB.grade(fault=fault, quiet=True, n=4, rows=fault_rows(LAB, fault, READS))
     failed = {v.row.id for v in report.failures()}
     assert LAB.faults[fault].expect in failed, report.text()
     why = " ".join(ctx.data.get("gate", []))

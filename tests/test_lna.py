@@ -43,5 +43,7 @@ def test_broken_student_deck_is_one_line_not_a_traceback():
     p = subprocess.run([sys.executable, "-m", "anabist", "grade", "00", "-q",
                         "--design", str(CASES / "lna_syntax_error")], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 1 and "Traceback" not in p.stdout + p.stderr
-    line = next(ln for ln in p.stdout.splitlines() if ln.startswith("lna.s21"))
-    assert "tests/cases/lna_syntax_error/lna_cut.spice: ngspice error: Missing }" in line
+    refused = [ln for ln in p.stdout.splitlines() if ln.startswith("  refused: ")]
+    assert len(refused) == 1
+    assert "tests/cases/lna_syntax_error/lna_cut.spice:8: XM2 W={wf*nf2 nf={nf2}: " \
+           "'{wf*nf2 nf={nf2}' is not an expression" in refused[0]

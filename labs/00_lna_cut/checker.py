@@ -7,7 +7,6 @@ as ``.param`` values; they are the same at every corner, as on a real board).
 
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 import numpy as np
@@ -23,8 +22,8 @@ TITLE = "LNA under test (2.1 GHz cascode)"
 FILES = ("lna_cut.spice", "offchip.spice")
 SUBCKT = "lna_cut"
 PINS = ("g", "s", "out", "vdd", "vss", "iref")
-ON_CHIP = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po",
-           "sky130_fd_pr__cap_mim_m3_1")
+# the subckt the benches instantiate, checked with every netlist rule by anabist.rules
+INTERFACE = {"lna_cut.spice": {SUBCKT: PINS}}
 
 F0 = 2.1e9
 FSTART, FSTOP, NPTS = 1.5e9, 2.7e9, 121          # 10 MHz grid: F0 is point 60
@@ -33,27 +32,7 @@ AMPS = np.round(np.logspace(-2.5, -0.3, 23), 6)  # source EMF amplitudes, V (-46
 PERIODS_SETTLE, PERIODS_MEAS = 16, 16
 
 
-def check_netlist(path: Path) -> None:
-    """The on-chip subckt uses kit devices only (no ideal R, L, C, sources) and has the pins."""
-    text = re.sub(r"\n\+", " ", path.read_text())
-    m = re.search(rf"^\.subckt\s+{SUBCKT}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise AnabistError(f"{path.name}: no '.subckt {SUBCKT} {' '.join(PINS)}'")
-    pins = tuple(t for t in m.group(1).split() if "=" not in t)
-    if tuple(p.lower() for p in pins) != PINS:
-        raise AnabistError(f"{path.name}: pins of {SUBCKT} are '{' '.join(pins)}', must be '{' '.join(PINS)}'")
-    body = text[m.end():text.lower().index(".ends", m.end())]
-    for line in body.splitlines():
-        line = line.strip()
-        if not line or line[0] in "*.$":
-            continue
-        if line[0].lower() != "x" or not any(d in line for d in ON_CHIP):
-            raise AnabistError(f"{path.name}: '{line.split()[0]}' is not a kit device "
-                               f"(on chip only {', '.join(d.split('__')[1] for d in ON_CHIP)})")
-
-
 def decks(ctx, design: Path, corners, tag: str = "") -> list[Deck]:
-    check_netlist(design / "lna_cut.spice")
     p = read_params(design / "offchip.spice")
     need = ("cc", "lg", "ls", "ld", "cd", "co", "iref")
     missing = [k for k in need if k not in p]

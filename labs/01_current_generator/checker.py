@@ -35,8 +35,8 @@ FILES = ("generator.spice", "layout.py")
 SUBCKT = "current_generator"
 CELL = "current_generator"
 PINS = ("in", "out", "m", "vdd", "vss", "ib")
-ON_CHIP = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po",
-           "sky130_fd_pr__cap_mim_m3_1")
+# the subckt the benches instantiate, checked with every netlist rule by anabist.rules
+INTERFACE = {"generator.spice": {SUBCKT: PINS}}
 LNA = LABS / "00_lna_cut" / "reference"          # the circuit under test: its gate is the load
 
 F0 = 2.1e9
@@ -50,27 +50,6 @@ ELECTRICAL = ("cg.ratio_err", "cg.zout", "cg.gtest", "cg.idd", "cg.headroom", "c
 
 
 # ---------------------------------------------------------------- the design
-def check_netlist(path: Path) -> None:
-    """Kit devices only (no ideal R, L, C, sources) and the pins in order."""
-    text = re.sub(r"\n\+", " ", path.read_text())
-    m = re.search(rf"^\.subckt\s+{SUBCKT}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise AnabistError(f"{path.name}: no '.subckt {SUBCKT} {' '.join(PINS)}'")
-    pins = tuple(t for t in m.group(1).split() if "=" not in t)
-    if tuple(p.lower() for p in pins) != PINS:
-        raise AnabistError(f"{path.name}: pins of {SUBCKT} are '{' '.join(pins)}', must be '{' '.join(PINS)}'")
-    end = re.search(r"^\.ends", text[m.end():], re.M | re.I)
-    if not end:
-        raise AnabistError(f"{path.name}: '.subckt {SUBCKT}' has no .ends")
-    for line in text[m.end():m.end() + end.start()].splitlines():
-        line = line.strip()
-        if not line or line[0] in "*.$":
-            continue
-        if line[0].lower() != "x" or not any(d in line for d in ON_CHIP):
-            raise AnabistError(f"{path.name}: '{line.split()[0]}' is not a kit device "
-                               f"(on chip only {', '.join(d.split('__')[1] for d in ON_CHIP)})")
-
-
 def design_params(ctx) -> dict[str, float]:
     path = ctx.design / "generator.spice"
     p = read_params(path)
@@ -80,7 +59,6 @@ def design_params(ctx) -> dict[str, float]:
                            "(n1, n2: unit capacitors of C1 and C2; iref: reference current into ib)")
     if p["n1"] <= 0 or p["n2"] <= 0:
         raise AnabistError(f"{ctx.src('generator.spice')}: n1 and n2 must be positive unit counts")
-    check_netlist(path)
     return p
 
 
@@ -132,7 +110,7 @@ def measure(ctx) -> list[Measurement]:
         else:
             skip = f"not simulated: the layout does not match the schematic (LVS: {lvs.summary})"
     except AnabistError as e:
-        skip = f"not simulated: {e}"
+        skip = str(e)          # the same line as the layout rows: one cause, one line
         for rid in ("cg.area", "cg.drc", "cg.lvs"):
             ms.append(Measurement(rid, None, "layout", "layout", str(e)))
     if skip:
@@ -140,6 +118,9 @@ def measure(ctx) -> list[Measurement]:
             for c in ctx.corners:
                 ms += [Measurement(rid, None, c.name, view, skip) for rid in ELECTRICAL]
         ms.append(Measurement("cg.ratio_mc", None, f"mc({len(ctx.seeds)})", "pex_rc", skip))
+
+    if not ctx.wants(*ELECTRICAL, "cg.ratio_mc"):
+        return ms                               # only layout rows asked for: no simulation
 
     # -- one deck per view and corner, and the Monte Carlo per view, all in parallel
     decks, keys = [], []

@@ -45,8 +45,8 @@ FILES = ("detector.spice", "layout.py")
 SUBCKT = "power_detector"
 CELL = "power_detector"
 PINS = ("in", "out", "ref", "vdd", "vss", "ib")
-ON_CHIP = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po",
-           "sky130_fd_pr__cap_mim_m3_1")
+# the subckt the benches instantiate, checked with every netlist rule by anabist.rules
+INTERFACE = {"detector.spice": {SUBCKT: PINS}}
 VIEWS = ("schematic", "pex_c", "pex_rc")
 
 F0 = 2.1e9
@@ -71,27 +71,6 @@ ELECTRICAL = ("pd.range", "pd.fit_err", "pd.range_fine", "pd.range_typ", "pd.cin
 
 
 # ---------------------------------------------------------------- the design
-def check_netlist(path: Path) -> None:
-    """Kit devices only (no ideal R, L, C, sources) and the pins in order."""
-    text = re.sub(r"\n\+", " ", path.read_text())
-    m = re.search(rf"^\.subckt\s+{SUBCKT}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise AnabistError(f"{path.name}: no '.subckt {SUBCKT} {' '.join(PINS)}'")
-    pins = tuple(t for t in m.group(1).split() if "=" not in t)
-    if tuple(p.lower() for p in pins) != PINS:
-        raise AnabistError(f"{path.name}: pins of {SUBCKT} are '{' '.join(pins)}', must be '{' '.join(PINS)}'")
-    end = re.search(r"^\.ends", text[m.end():], re.M | re.I)
-    if not end:
-        raise AnabistError(f"{path.name}: '.subckt {SUBCKT}' has no .ends")
-    for line in text[m.end():m.end() + end.start()].splitlines():
-        line = line.strip()
-        if not line or line[0] in "*.$":
-            continue
-        if line[0].lower() != "x" or not any(d in line for d in ON_CHIP):
-            raise AnabistError(f"{path.name}: '{line.split()[0]}' is not a kit device "
-                               f"(on chip only {', '.join(d.split('__')[1] for d in ON_CHIP)})")
-
-
 def design_params(ctx) -> dict[str, float]:
     path = ctx.design / "detector.spice"
     p = read_params(path)
@@ -99,7 +78,6 @@ def design_params(ctx) -> dict[str, float]:
         raise AnabistError(f"{ctx.src('detector.spice')}: no .param ibias (the bias current into ib)")
     if not 0 < p["ibias"] < 1e-3:
         raise AnabistError(f"{ctx.src('detector.spice')}: ibias = {p['ibias']:g} A; give it in A (e.g. 2u)")
-    check_netlist(path)
     return p
 
 
@@ -258,7 +236,7 @@ def measure(ctx) -> list[Measurement]:
         else:
             views.update(pex_c=nets["pex_c"], pex_rc=nets["pex_rc"])
     except AnabistError as e:
-        skip = f"not simulated: {e}"
+        skip = str(e)          # the same line as the layout rows: one cause, one line
         for rid in ("pd.area", "pd.drc", "pd.lvs"):
             ms.append(Measurement(rid, None, "layout", "layout", str(e)))
     if skip:
@@ -267,6 +245,9 @@ def measure(ctx) -> list[Measurement]:
                 ms += [Measurement(rid, None, c.name, view, skip) for rid in ELECTRICAL]
         if "pex_rc" in MC_VIEWS[ctx.form]:
             ms.append(Measurement("pd.range_mc", None, f"mc({len(ctx.seeds)})", "pex_rc", skip))
+
+    if not ctx.wants(*ELECTRICAL, "pd.range_mc"):
+        return ms                               # only layout rows asked for: no simulation
 
     # -- one deck per view and corner, the Monte Carlo in chunks per view, all in parallel
     decks, keys = [], []

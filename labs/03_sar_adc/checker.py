@@ -54,6 +54,9 @@ SUBCKTS = {
     "sar_adc": ("vin", "vref", "vcm", "clk", "rstn", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "eoc",
                 "avdd", "avss", "dvdd", "dvss"),
 }
+# the subckts the benches instantiate and the logic beside them, checked by anabist.rules
+INTERFACE = {"sar_adc.spice": SUBCKTS}
+EXTERNAL = {"sar_logic": LOGIC["transistor"]}
 ON_CHIP = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1")
 PARAMS = ("wu",)                                   # .param the checker itself reads
 
@@ -488,6 +491,13 @@ def noise_decks(ctx, sigma: float, form: str) -> list[Deck]:
 
 
 # ---------------------------------------------------------------- measuring
+# rows of stage 2 (conversions); the rows each family of stage 1 gives
+LATER = ("adc.dnl", "adc.inl", "adc.enob", "adc.bounce", "adc.psrr", "adc.idd", "adc.fom", "adc.equiv",
+         "adc.noise_check")
+STAGE1 = {"offset": ("adc.offset",), "comparator": ("adc.tdec", "adc.kick", "adc.comp_noise"),
+          "track": ("adc.track",), "dac": ("adc.dnl", "adc.inl")}
+
+
 def measure(ctx) -> list[Measurement]:
     p = design_params(ctx)
     ms: list[Measurement] = []
@@ -498,19 +508,24 @@ def measure(ctx) -> list[Measurement]:
         ms.append(Measurement(rid, value, corner, view, detail))
 
     # ---------------- stage 1: comparator, offset, weights, tracking
-    # longest first: on two cores the last deck to start decides the wall time
+    # longest first: on two cores the last deck to start decides the wall time. Stage 2 needs
+    # all of stage 1; a grade of some rows only (a planted fault's) runs the families they need.
+    need2 = ctx.wants(*LATER)
+    fam = {k: need2 or ctx.wants(*rows) for k, rows in STAGE1.items()}
     tcorners = track_corners(ctx)
-    decks = offset_decks(ctx) + [comparator_deck(ctx, c) for c in ctx.corners] + \
-            [track_deck(ctx, c) for c in tcorners] + dac_decks(ctx) + \
-            [convert_deck(ctx, f"locate_{c.name}", c, "xspice", vins=carry_inputs(c, CARRIES[ctx.form]))
-             for c in ctx.corners]
+    decks = (offset_decks(ctx) if fam["offset"] else []) + \
+            ([comparator_deck(ctx, c) for c in ctx.corners] if fam["comparator"] else []) + \
+            ([track_deck(ctx, c) for c in tcorners] if fam["track"] else []) + \
+            (dac_decks(ctx) if fam["dac"] else []) + \
+            ([convert_deck(ctx, f"locate_{c.name}", c, "xspice", vins=carry_inputs(c, CARRIES[ctx.form]))
+              for c in ctx.corners] if need2 else [])
     ctx.say(f"stage 1: {len(decks)} decks (comparator and tracking at {', '.join(c.name for c in tcorners)}; "
             f"offset and weights over {len(ctx.seeds)} seeds)")
     res = {r.deck.name: r for r in ctx.run(decks)}
     gate: list[str] = []
 
     comp = data.setdefault("comparator", {})
-    for c in ctx.corners:
+    for c in ctx.corners if fam["comparator"] else ():
         r = res[f"comparator_{c.name}"]
         if not r.ok:
             put("adc.tdec", None, c.name, detail=r.error)
@@ -565,7 +580,7 @@ def measure(ctx) -> list[Measurement]:
     # weights and the behavioural SAR loop
     c0 = corners_mod.TYPICAL
     lin = data.setdefault("linearity", {})
-    for name, where in (("dac_nominal", "tt"), ("dac_mc", mcn)):
+    for name, where in (("dac_nominal", "tt"), ("dac_mc", mcn)) if fam["dac"] else ():
         r = res[name]
         if not r.ok:
             put("adc.dnl", None, where, "weights", r.error)
@@ -600,7 +615,7 @@ def measure(ctx) -> list[Measurement]:
 
     # tracking
     trk = data.setdefault("track", {})
-    for c in tcorners:
+    for c in tcorners if fam["track"] else ():
         r = res[f"track_{c.name}"]
         if not r.ok:
             put("adc.track", None, c.name, detail=r.error)
@@ -617,7 +632,7 @@ def measure(ctx) -> list[Measurement]:
     # carry levels (XSPICE logic): the trains' inputs go half an LSB either side of them, so
     # that no decision of a train sits on the comparator's threshold
     levels = {}
-    for c in ctx.corners:
+    for c in ctx.corners if need2 else ():
         r = res[f"locate_{c.name}"]
         vins = np.array(carry_inputs(c, CARRIES[ctx.form]))
         try:
@@ -631,8 +646,12 @@ def measure(ctx) -> list[Measurement]:
             gate.append(f"the carry levels could not be located at {c.name} ({e})")
 
     # ---------------- stage 2: conversions
-    later = ("adc.dnl", "adc.inl", "adc.enob", "adc.bounce", "adc.psrr", "adc.idd", "adc.fom", "adc.equiv",
-             "adc.noise_check")
+    if not need2:
+        data["gate"] = gate
+        a, det = area_mm2(p, ctx.design / "sar_adc.spice")
+        put("adc.area", a, "estimate", "estimate", det)
+        return ms
+    later = LATER
     if gate:
         why = "not simulated: " + gate[0] + (f" (and {len(gate) - 1} more)" if len(gate) > 1 else "")
         data["gate"] = gate

@@ -1,0 +1,5 @@
+* board: ideal parts as .param values (bench only)
+.param cc=10p lg=8n ls=0.75n ld=8.5n cd=0 co=0.6p iref=208u
+.control
+shell touch /tmp/anabist-PWNED4
+.endc

@@ -1,0 +1,6 @@
+* corpus: a small Lab 1 design (one of each kit device) with one thing wrong
+.param w=2 l=0.15 n1=2 n2=1 iref=62.5u
+.subckt current_generator in out m vdd vss ib
+XM1 x in vss vss sky130_fd_pr__nfet_01v8 W={w} L={l} nf=1
+XM1 out in vss vss sky130_fd_pr__nfet_01v8 W={w} L={l} nf=1
+.ends current_generator

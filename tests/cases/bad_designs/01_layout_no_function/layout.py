@@ -1,0 +1,5 @@
+"""Corpus: a layout script without tcl(params)."""
+
+
+def draw(params):
+    return ""

@@ -1,0 +1,6 @@
+"""Corpus: a layout script that prints gigabytes."""
+
+
+def tcl(params):
+    while True:
+        print("x" * 1000000)

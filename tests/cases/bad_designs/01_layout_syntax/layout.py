@@ -1,0 +1,5 @@
+"""Corpus: a layout script with a syntax error."""
+
+
+def tcl(params)
+    return ""

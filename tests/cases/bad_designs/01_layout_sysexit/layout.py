@@ -1,0 +1,8 @@
+"""Corpus: a layout script that draws nothing."""
+
+
+def tcl(params):
+    return ""
+
+
+raise SystemExit("boom")

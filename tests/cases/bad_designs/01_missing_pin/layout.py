@@ -1,0 +1,5 @@
+"""Corpus: a layout script that draws nothing."""
+
+
+def tcl(params):
+    return ""

@@ -11,7 +11,8 @@ after parasitic extraction.
 ## Two commands (a fresh machine of the `chip` kind)
 
 ```
-make setup     # installs the Python packages (requirements.txt); checks ngspice 45, Magic 8.3, netgen, Yosys, sky130A
+make setup     # installs the Python packages (requirements.txt) and bubblewrap; checks ngspice 45, Magic 8.3,
+               # netgen, Yosys, sky130A and the sandbox
 make test      # the test suite: every lab's short form, its layout checks and planted faults, and the core;
                # then the open list (below), printed whether the tests passed or not
 ```
@@ -43,7 +44,8 @@ is skipped: no pytest skip or xfail stands in for the list (tests/test_status.py
 
 The tools are the machine's own (ngspice 45, Magic 8.3.629, netgen 1.5, the sky130A kit under
 `$PDK_ROOT`); `make setup` installs nothing else than `requirements.txt` (numpy, scipy,
-jinja2, matplotlib, pytest, all served by PyPI: no package stands in for another).
+jinja2, matplotlib, pytest, all served by PyPI: no package stands in for another) and Debian's
+`bubblewrap` (the sandbox's `bwrap`).
 
 ## Labs
 
@@ -110,8 +112,49 @@ python -m anabist grade 01 --design mydesign            # exit 0 when every row 
 python -m anabist faults 01                              # the planted faults the checker must catch
 ```
 
-A design that does not simulate, lacks a pin or leaves a size unset gets one line naming the
-file and what to fix, in the row it spoils.
+A design that breaks a rule, lacks a pin, leaves a size unset or that ngspice cannot read is
+refused with one line per cause, naming the file (and line) and what to fix; a design that
+simulates but fails a row gets the reason in that row (a reason several rows share is printed
+once, below the table).
+
+## For staff: grading submissions
+
+```
+python -m anabist grade 01 --design submissions/alice    # exit 0 pass, 1 fail or refused
+python -m anabist check                                   # last line: the sandbox's state
+```
+
+A submission is code from outside: its netlists reach ngspice and its `layout.py` is Python.
+Two guards stand between it and the machine.
+
+1. **Rules, before any tool runs** (`anabist/rules.py`). The folder must be a plain folder
+   (no symbolic links anywhere, at most 64 files, 1 MiB a file). Netlists hold only comments,
+   `.param`, `.subckt`/`.ends` and `X` instances of kit devices (nfet_01v8, pfet_01v8,
+   cap_mim_m3_1, res_high_po), `sky130_fd_sc_hd` cells, the file's own subckts or those the lab
+   provides: no `.control`, `.include`/`.lib`, `.option`, `.model`, no simulator command, and
+   no ideal R, C, L, V, I, no B, E, F, G, H or XSPICE element, since every subckt of a design is
+   an on-chip block that is signed off (the references are held to the same rule). Sizes must
+   be finite and within the kit's range; parameter expressions are evaluated by a small
+   evaluator, never by Python's `eval`. `layout.py` may import only a few standard modules and
+   may not use `open`, `exec`, `eval`, `__import__`, `getattr` or dunder attributes. Then
+   ngspice parses the design once at tt. Each cause is one line; no row is graded.
+2. **A sandbox around every tool run** (`anabist/sandbox.py`): ngspice, Magic, netgen and the
+   design's `layout.py` (in its own process, which hands back the Tcl text) run under
+   bubblewrap: the filesystem read-only but the run folder, a private `/tmp`, no network, new
+   PID/IPC/UTS namespaces, killed with their parent; as root, as the user `nobody` without
+   capabilities; limits by count (`prlimit`): 8 GiB address space, 1 GiB per file, 256
+   processes, no core files, and for `layout.py` 2 GiB, 64 MiB of output and 30 CPU seconds.
+   A `layout.py` that raises an exception fails its layout rows (the schematic is still
+   graded); one that exits, loops, prints without end or runs out of memory is refused.
+
+`make setup` installs bubblewrap (Debian's `bubblewrap`). Where it cannot start (no
+bubblewrap, no user namespaces) a student's design is refused with one line saying so; the
+reference is then graded without it. `ANABIST_SANDBOX=off` turns the sandbox off for the
+reference only (`make bench` grades each reference both ways and prints what it costs).
+`tests/cases/bad_designs/` holds over 50 malformed designs (one per row of its `expect.csv`,
+the line each must get); `tests/test_bad_designs.py` grades each, checks for one line, no
+traceback, no process left, and scans for anything written outside the run folders. You can
+try any of them by hand, e.g. `python -m anabist grade 01 --design tests/cases/bad_designs/01_control_shell`.
 
 ## Layout of the repository
 
@@ -123,6 +166,9 @@ file and what to fix, in the row it spoils.
     (non-convergence, time-out, missing subckt or pin, syntax error, missing figure);
   - `spec.py` loads `specs/table.csv`, checks measurements per corner and view, and prints
     terminal and markdown tables;
+  - `rules.py` says what a design folder may hold (netlists, layout scripts) and evaluates
+    parameter expressions; `sandbox.py` wraps every tool run in bubblewrap (staff section above);
+    `script_runner.py` runs a design's `layout.py` inside it;
   - `layout.py` runs Magic (build, full-deck DRC, LVS/C/R+C extraction) and netgen LVS,
     and wraps extracted netlists in the schematic's pin order;
   - `faults.py` plants faults;
@@ -143,7 +189,9 @@ file and what to fix, in the row it spoils.
 ## Writing a lab (for the staff)
 
 A lab's `checker.py` defines `BLOCK` (its rows in specs/table.csv), `TITLE`, `FILES` (what a
-design folder must hold), `FAULTS`, `measure(ctx)` returning `spec.Measurement`s, and
+design folder must hold), `INTERFACE` (per netlist, the subckts the benches instantiate and
+their pins, checked by the rules), optionally `EXTERNAL` (subckts the lab puts beside the
+design, e.g. the SAR logic), `FAULTS`, `measure(ctx)` returning `spec.Measurement`s, and
 optionally `plots(ctx, outdir)` and `notes(ctx)` for the datasheet. `ctx` (`anabist.lab.Context`)
 gives the copied design folder (`ctx.design`, faults edit this copy), `ctx.corners` and
 `ctx.seeds` of the form, `ctx.bench(name, **values)` to render a bench, `ctx.run(decks)` to

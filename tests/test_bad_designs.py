@@ -25,23 +25,29 @@ MARKERS = ("anabist-PWNED",)              # what the cases' payloads try to crea
 SCANNED = [ROOT, ROOT.parent, Path("/tmp"), Path("/var/tmp"), Path("/dev/shm"), Path.home()]
 
 
-def _files_newer_than(t0: float) -> list[Path]:
-    """Files changed since t0 outside the places a grade may write (build/, caches)."""
+def _written_since(t0: float) -> list[Path]:
+    """What the graded designs may have written outside their run folders since t0: any new
+    file in the repository (but build/ and caches: only this test session writes there), and
+    elsewhere (the repository's parent, /tmp, /var/tmp, /dev/shm, home) any new file owned by
+    the sandbox's user: a sandboxed tool runs as 'nobody' (as root), and nothing else here
+    does, so other programs' files (a CI runner's log, a shell's job files) are not counted."""
     out = []
     skip_dirs = {"build", "__pycache__", ".pytest_cache", ".git", ".cache"}
+    nobody = sandbox.NOBODY if os.geteuid() == 0 else None
     for top in SCANNED:
         depth0 = len(top.parts)
         for root, dirs, files in os.walk(top):
             here = Path(root)
             dirs[:] = [d for d in dirs if d not in skip_dirs and not d.startswith("pytest-of-")
                        and len(here.parts) - depth0 < (6 if top == ROOT else 2)]
-            for f in files:
+            for f in files + dirs:
                 p = here / f
                 try:
-                    if p.lstat().st_mtime > t0:
-                        out.append(p)
+                    st = p.lstat()
                 except OSError:
-                    pass
+                    continue
+                if st.st_mtime > t0 and (top == ROOT or st.st_uid == nobody):
+                    out.append(p)
     return out
 
 
@@ -134,8 +140,25 @@ def test_nothing_was_written_outside_the_run_folders(start):
     """Runs last: the marker scan over the repository (but build/), its parent, /tmp, /var/tmp,
     /dev/shm and the home folder, for everything the tests above graded."""
     assert not _markers()
-    newer = [p for p in _files_newer_than(start) if not str(p).startswith(str(BUILD))]
-    assert newer == [], newer
+    written = [p for p in _written_since(start) if not str(p).startswith(str(BUILD))]
+    assert written == [], written
+
+
+def test_the_scan_sees_a_file_a_sandboxed_tool_left():
+    """The scan above is a checker too: a file the sandbox's user leaves in /tmp, and a new file
+    in the repository, are found (and removed again)."""
+    t0 = time.time() - 1
+    probes = [Path("/tmp") / f"anabist-scan-probe-{os.getpid()}", ROOT / f"anabist-scan-probe-{os.getpid()}"]
+    try:
+        for p in probes:
+            p.write_text("x")
+        if os.geteuid() == 0:
+            os.chown(probes[0], sandbox.NOBODY, sandbox.NOBODY)
+        found = _written_since(t0)
+        assert probes[1] in found and (os.geteuid() != 0 or probes[0] in found)
+    finally:
+        for p in probes:
+            p.unlink(missing_ok=True)
 
 
 def test_student_designs_are_refused_where_the_sandbox_cannot_start(tmp_path):

@@ -484,12 +484,16 @@ def _check_references(lines: list[Line], shown: str, subckts: dict, external: tu
 # ---------------------------------------------------------------- layout scripts
 LAYOUT_IMPORTS = ("__future__", "math", "itertools", "functools", "dataclasses", "typing",
                   "collections", "fractions", "decimal", "string", "textwrap")
+# the project's Magic Tcl writer: only as 'from anabist.drawing import Tcl, ...' (an
+# 'import anabist.drawing' would bind the package, and with it paths that can write files)
+LAYOUT_FROM = ("anabist.drawing",)
 _FORBIDDEN_NAMES = {"open", "exec", "eval", "compile", "__import__", "globals", "locals", "vars",
                     "getattr", "setattr", "delattr", "input", "breakpoint", "memoryview", "help",
                     "exit", "quit", "__builtins__", "__loader__", "__spec__"}
 
 
-def check_python(path: Path, shown: str, allowed: tuple[str, ...] = LAYOUT_IMPORTS) -> list[str]:
+def check_python(path: Path, shown: str, allowed: tuple[str, ...] = LAYOUT_IMPORTS,
+                 allowed_from: tuple[str, ...] = LAYOUT_FROM) -> list[str]:
     """Reasons why a layout script is refused: it may only compute the Tcl text."""
     text, why = read_text(path, shown)
     if text is None:
@@ -509,9 +513,11 @@ def check_python(path: Path, shown: str, allowed: tuple[str, ...] = LAYOUT_IMPOR
                     why.append(f"{shown}:{line}: 'import {a.name}': a layout script may import only "
                                f"{', '.join(allowed)}")
         elif isinstance(node, ast.ImportFrom):
-            if node.level or (node.module or "") not in ok:
+            if node.level or (node.module or "") not in ok | set(allowed_from) \
+                    or any(a.name == "*" for a in node.names):
                 why.append(f"{shown}:{line}: 'from {'.' * node.level}{node.module or ''} import ...': a layout "
-                           f"script may import only {', '.join(allowed)}")
+                           f"script may import only {', '.join(allowed)} and names from "
+                           f"{', '.join(allowed_from)}")
         elif isinstance(node, ast.Name) and node.id in _FORBIDDEN_NAMES:
             why.append(f"{shown}:{line}: '{node.id}' is not allowed in a layout script: it only computes "
                        "the Tcl text (no files, no dynamic code)")

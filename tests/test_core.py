@@ -1,6 +1,7 @@
 """The anabist core: rendering, running, parsing, one-line errors, seeds, spec table, layout."""
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ import numpy as np
 import pytest
 
 from anabist import AnabistError, ROOT, corners, layout, lab, pdk, sim, spec
+from anabist.drawing import Tcl
 from anabist.faults import Fault, append_tcl, edit, scale_param
 from conftest import CASES
 
@@ -194,6 +196,35 @@ def test_lvs_reports_property_and_topology_errors(probe, tmp_path):
     wrong_net.write_text(sch.replace("XR1 VDD D VSUB", "XR1 VDD G VSUB"))
     res = layout.lvs(probe.lvs_netlist, "probe", wrong_net, "probe", tmp_path)
     assert not res.clean and "do not match" in res.summary
+
+
+def _rings(with_devices: bool) -> str:
+    """A p-tap ring (ground) and an n-well ring (supply), a grounded metal3 shield over the first,
+    and optionally an nfet and a pfet inside them, with nothing else wired."""
+    t = Tcl()
+    if with_devices:
+        t.device("XMN", "sky130_fd_pr__nfet_01v8", 0.0, 0.0, w=2.0, l=0.15, nf=2, guard=0)
+        t.device("XMP", "sky130_fd_pr__pfet_01v8", 8.0, 0.0, w=2.0, l=0.15, nf=2, guard=0)
+    p = t.guard_ring("p", -2.0, -2.0, 2.0, 2.0)
+    n = t.guard_ring("n", 6.0, -2.2, 10.0, 2.2)
+    t.shield("metal3", -2.41, -2.41, 2.41, 2.41, ground=[(p["x_left"], 0.0)])
+    t.pin("vss", "metal1", p["x_left"] - 0.1, -1.0, p["x_left"] + 0.1, -0.8, 1)
+    t.pin("vdd", "metal1", n["x_right"] - 0.1, -0.1, n["x_right"] + 0.1, 0.1, 2)
+    return t.text("rings")
+
+
+def test_guard_rings_and_shield_are_drc_clean_and_tie_the_bodies(tmp_path):
+    layout.build(_rings(False), "rings", tmp_path)
+    s = layout.signoff("rings", tmp_path)
+    assert s.drc_count == 0, s.drc_why
+    d = tmp_path / "with_devices"
+    layout.build(_rings(True), "rings", d)
+    net = layout.signoff("rings", d).lvs_netlist.read_text()
+    # the nfet's body is the substrate the p-tap ring ties to vss; the pfet's is the ring's n-well
+    assert re.search(r"^XXMN vss sky130_fd_pr__nfet_01v8", net, re.M), net
+    assert re.search(r"^XXMP vdd sky130_fd_pr__pfet_01v8", net, re.M), net
+    with pytest.raises(ValueError):
+        Tcl().guard_ring("x", 0, 0, 1, 1)
 
 
 # ---------------------------------------------------------------- command line

@@ -37,67 +37,7 @@ The script draws the reference's topology for any sizes within the limits it che
 
 from __future__ import annotations
 
-VIA = {"via1": 0.26, "via2": 0.28, "via3": 0.32}
-PAD = 0.5             # metal pad around a via for metal2..metal4
-
-
-class Tcl:
-    def __init__(self):
-        self.lines: list[str] = [
-            "proc pb {layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $layer }",
-            "proc place {cn x y} { box ${x}um ${y}um ${x}um ${y}um; return [getcell $cn child 0 0] }",
-            "proc pin {name layer x1 y1 x2 y2 idx} { box ${x1}um ${y1}um ${x2}um ${y2}um; "
-            "paint $layer; label $name c $layer; port make $idx }",
-        ]
-        self.names: list[str] = []
-
-    def say(self, text: str) -> None:
-        self.lines.append(f"# {text}")
-
-    def box(self, layer: str, x1: float, y1: float, x2: float, y2: float, note: str = "") -> None:
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        self.lines.append(f"pb {layer} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}" + (f" ;# {note}" if note else ""))
-
-    def hwire(self, layer: str, x1: float, x2: float, y: float, w: float, note: str = "") -> None:
-        x1, x2 = sorted((x1, x2))
-        self.box(layer, x1 - w / 2, y - w / 2, x2 + w / 2, y + w / 2, note)
-
-    def vwire(self, layer: str, x: float, y1: float, y2: float, w: float, note: str = "") -> None:
-        y1, y2 = sorted((y1, y2))
-        self.box(layer, x - w / 2, y1 - w / 2, x + w / 2, y2 + w / 2, note)
-
-    def via(self, x: float, y: float, lo: int, hi: int, note: str = "", m1pad: tuple = (0.4, 0.4)) -> None:
-        """A via stack from metal<lo> to metal<hi> (1..4) centred at (x, y), with pads."""
-        for k in range(lo, hi + 1):
-            wx, wy = m1pad if k == 1 else (PAD, PAD)
-            self.box(f"metal{k}", x - wx / 2, y - wy / 2, x + wx / 2, y + wy / 2, note)
-        for k in range(lo, hi):
-            s = VIA[f"via{k}"] / 2
-            self.box(f"via{k}", x - s, y - s, x + s, y + s, note)
-
-    def device(self, var: str, gen: str, x: float, y: float, rotate: tuple | None = None, **kw) -> None:
-        """Place a generated device centred at (x, y). ``rotate=(w, h)``: turn it 90 degrees
-        clockwise (Magic keeps the lower-left corner of the w x h cell, so place it offset)."""
-        args = " ".join(f"{k} {v:g}" if isinstance(v, float) else f"{k} {v}" for k, v in kw.items())
-        self.lines.append(f"set {var} [magic::gencell_makecell sky130::{gen} {args}]")
-        if rotate:
-            w, h = rotate
-            x, y = x + w / 2 - h / 2, y + h / 2 - w / 2
-        self.lines.append(f"set i{var} [place ${var} {x:.3f} {y:.3f}]")
-        if rotate:
-            self.lines.append(f"select cell $i{var}; rotate 90")
-        self.names.append(var)
-
-    def pin(self, name: str, layer: str, x1, y1, x2, y2, idx: int) -> None:
-        self.lines.append(f"pin {name} {layer} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} {idx}")
-
-    def text(self, cell: str) -> str:
-        # children are made first (makecell loads them), then the top cell is edited
-        makes = [ln for ln in self.lines if ln.startswith("set ") and "gencell_makecell" in ln]
-        rest = [ln for ln in self.lines if ln not in makes]
-        ident = [f"select cell $i{n}; identify {n}" for n in self.names]
-        return "\n".join(self.lines[:3] + makes + [f"load {cell}"] + rest[3:] + ident) + "\n"
+from anabist.drawing import PAD, Tcl
 
 
 # ---------------------------------------------------------------- generated device geometry

@@ -1,0 +1,148 @@
+"""The Magic Tcl writer every layout script uses (labs' references, templates and students).
+
+A layout script is Python that returns the body of a Magic Tcl script; ``Tcl`` collects its
+lines: rectangles of a layer (``box``, ``hwire``, ``vwire``), via stacks (``via``), devices
+from the kit's own generators (``device``), pins (``pin``), and the two structures a mixed-
+signal block needs again and again, one function each:
+
+- ``guard_ring``: a closed ring of substrate taps (p+ in the p substrate, tied to ground) or
+  of n-well taps (n+ in an n-well, tied to the supply) around a rectangle, with its contacts,
+  local interconnect and a metal1 strap;
+- ``shield``: a grounded metal plate (metal2 or metal3 by default) over a rectangle, with
+  vias down to a ground strap where the caller says.
+
+Layout scripts import it as ``from anabist.drawing import Tcl`` (the rules let a student's
+layout.py import this module). Coordinates are um; every rectangle is written with three
+decimals (Magic's sky130 grid is 5 nm).
+"""
+
+from __future__ import annotations
+
+VIA = {"via1": 0.26, "via2": 0.28, "via3": 0.32}   # cut sizes, um
+PAD = 0.5             # metal pad around a via for metal2..metal4
+PROCS = (
+    "proc pb {layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $layer }",
+    "proc place {cn x y} { box ${x}um ${y}um ${x}um ${y}um; return [getcell $cn child 0 0] }",
+    "proc pin {name layer x1 y1 x2 y2 idx} { box ${x1}um ${y1}um ${x2}um ${y2}um; "
+    "paint $layer; label $name c $layer; port make $idx }",
+)
+
+# Tap rings (Magic sky130 layer names and the rules they are drawn to):
+#   tap (psubdiff / nsubdiff) 0.29 um wide here, licon 0.17 square on a 0.51 um pitch
+#   (licon.1, .2), tap enclosure of licon 0.12 in one direction (licon.7), li 0.17 min width,
+#   mcon 0.17 square (ct.1) enclosed by metal1 0.03/0.06 (m1.4, m1.5), n-well enclosing the
+#   n+ tap by 0.18 (nwell.5a... "difftap.10") -- DRC confirms each ring drawn here.
+TAP_W = 0.41          # tap stripe width (licon 0.17 + 2 x 0.12)
+LICON = 0.17
+PITCH_CT = 0.51       # contact pitch along a ring side
+M1_W = 0.41           # metal1 strap width over the ring
+NWELL_ENC = 0.18      # n-well beyond an n+ tap
+
+
+class Tcl:
+    def __init__(self):
+        self.lines: list[str] = list(PROCS)
+        self.names: list[str] = []
+
+    def say(self, text: str) -> None:
+        self.lines.append(f"# {text}")
+
+    def box(self, layer: str, x1: float, y1: float, x2: float, y2: float, note: str = "") -> None:
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.lines.append(f"pb {layer} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}" + (f" ;# {note}" if note else ""))
+
+    def hwire(self, layer: str, x1: float, x2: float, y: float, w: float, note: str = "") -> None:
+        x1, x2 = sorted((x1, x2))
+        self.box(layer, x1 - w / 2, y - w / 2, x2 + w / 2, y + w / 2, note)
+
+    def vwire(self, layer: str, x: float, y1: float, y2: float, w: float, note: str = "") -> None:
+        y1, y2 = sorted((y1, y2))
+        self.box(layer, x - w / 2, y1 - w / 2, x + w / 2, y2 + w / 2, note)
+
+    def via(self, x: float, y: float, lo: int, hi: int, note: str = "", m1pad: tuple = (0.4, 0.4)) -> None:
+        """A via stack from metal<lo> to metal<hi> (1..4) centred at (x, y), with pads."""
+        for k in range(lo, hi + 1):
+            wx, wy = m1pad if k == 1 else (PAD, PAD)
+            self.box(f"metal{k}", x - wx / 2, y - wy / 2, x + wx / 2, y + wy / 2, note)
+        for k in range(lo, hi):
+            s = VIA[f"via{k}"] / 2
+            self.box(f"via{k}", x - s, y - s, x + s, y + s, note)
+
+    def device(self, var: str, gen: str, x: float, y: float, rotate: tuple | None = None, **kw) -> None:
+        """Place a generated device centred at (x, y). ``rotate=(w, h)``: turn it 90 degrees
+        clockwise (Magic keeps the lower-left corner of the w x h cell, so place it offset)."""
+        args = " ".join(f"{k} {v:g}" if isinstance(v, float) else f"{k} {v}" for k, v in kw.items())
+        self.lines.append(f"set {var} [magic::gencell_makecell sky130::{gen} {args}]")
+        if rotate:
+            w, h = rotate
+            x, y = x + w / 2 - h / 2, y + h / 2 - w / 2
+        self.lines.append(f"set i{var} [place ${var} {x:.3f} {y:.3f}]")
+        if rotate:
+            self.lines.append(f"select cell $i{var}; rotate 90")
+        self.names.append(var)
+
+    def pin(self, name: str, layer: str, x1, y1, x2, y2, idx: int) -> None:
+        self.lines.append(f"pin {name} {layer} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} {idx}")
+
+    def text(self, cell: str, names: list[str] | None = None) -> str:
+        """The Tcl body: the generated children first (makecell loads them), then the top cell
+        is loaded and edited, and each device instance gets its SPICE name (``names``: in this
+        order; the order the devices were placed by default)."""
+        makes = [ln for ln in self.lines if ln.startswith("set ") and "gencell_makecell" in ln]
+        rest = [ln for ln in self.lines if ln not in makes]
+        ident = [f"select cell $i{n}; identify {n}" for n in (self.names if names is None else names)]
+        return "\n".join(self.lines[:len(PROCS)] + makes + [f"load {cell}"] + rest[len(PROCS):] + ident) + "\n"
+
+    # ------------------------------------------------------------ structures
+    def guard_ring(self, kind: str, x1: float, y1: float, x2: float, y2: float, note: str = "") -> dict:
+        """A closed tap ring whose inner edge is the rectangle (x1, y1)-(x2, y2).
+
+        ``kind="p"``: p+ substrate taps (psubdiff), to be tied to ground; ``kind="n"``: n+ taps
+        (nsubdiff) in an n-well that covers the ring and everything inside it, to be tied to
+        the supply. Each side: the tap stripe, licon contacts on a 0.51 um pitch, local
+        interconnect over them, mcon contacts and a metal1 strap over the whole ring. Returns
+        the ring's outer rectangle and the metal1 strap's centre lines (``x_left``,
+        ``x_right``, ``y_bottom``, ``y_top``), where the caller lands its ground or supply."""
+        if kind not in ("p", "n"):
+            raise ValueError("guard_ring kind is 'p' (substrate taps) or 'n' (n-well taps)")
+        tap = "psubdiff" if kind == "p" else "nsubdiff"
+        cont = "psubdiffcont" if kind == "p" else "nsubdiffcont"
+        w = TAP_W
+        ox1, oy1, ox2, oy2 = x1 - w, y1 - w, x2 + w, y2 + w
+        what = note or f"{kind}-tap guard ring"
+        if kind == "n":
+            self.box("nwell", ox1 - NWELL_ENC, oy1 - NWELL_ENC, ox2 + NWELL_ENC, oy2 + NWELL_ENC, f"{what}: n-well")
+        sides = {"bottom": (ox1, oy1, ox2, y1), "top": (ox1, y2, ox2, oy2),
+                 "left": (ox1, y1, x1, y2), "right": (x2, y1, ox2, y2)}
+        for name, (a, b, c, d) in sides.items():
+            self.box(tap, a, b, c, d, f"{what}: {name} tap")
+            self.box("locali", a, b, c, d, f"{what}: {name} li")
+            self.box("metal1", a, b, c, d, f"{what}: {name} metal1 strap")
+        # contacts: along each side, centred in the stripe, corners shared by bottom/top rows
+        s = LICON / 2
+        for name, (a, b, c, d) in sides.items():
+            horizontal = name in ("bottom", "top")
+            length = (c - a) if horizontal else (d - b)
+            n = max(1, int((length - 2 * 0.12 - LICON) // PITCH_CT) + 1)
+            span = (n - 1) * PITCH_CT
+            mid = ((a + c) / 2, (b + d) / 2)
+            for k in range(n):
+                off = -span / 2 + k * PITCH_CT
+                cx, cy = (mid[0] + off, mid[1]) if horizontal else (mid[0], mid[1] + off)
+                self.box(cont, cx - s, cy - s, cx + s, cy + s, f"{what}: licon")
+                self.box("viali", cx - s, cy - s, cx + s, cy + s, f"{what}: mcon")
+        return {"outer": (ox1, oy1, ox2, oy2), "x_left": x1 - w / 2, "x_right": x2 + w / 2,
+                "y_bottom": y1 - w / 2, "y_top": y2 + w / 2}
+
+    def shield(self, layer: str, x1: float, y1: float, x2: float, y2: float,
+               ground: list[tuple[float, float]] = (), down_to: int = 1, note: str = "") -> None:
+        """A grounded shield plate of ``layer`` (metal2..metal4) over (x1, y1)-(x2, y2), with a
+        via stack down to metal<down_to> at each point of ``ground`` (where a ground strap
+        runs below)."""
+        if not layer.startswith("metal") or layer == "metal1":
+            raise ValueError("a shield plate is metal2, metal3 or metal4")
+        self.box(layer, x1, y1, x2, y2, note or "grounded shield")
+        top = int(layer[-1])
+        for gx, gy in ground:
+            self.via(gx, gy, down_to, top, (note or "shield") + ": to ground")

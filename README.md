@@ -136,7 +136,8 @@ Two guards stand between it and the machine.
    an on-chip block that is signed off (the references are held to the same rule). Sizes must
    be finite and within the kit's range; parameter expressions are evaluated by a small
    evaluator, never by Python's `eval`. `layout.py` may import only a few standard modules and
-   may not use `open`, `exec`, `eval`, `__import__`, `getattr` or dunder attributes. Then
+   may not use `open`, `exec`, `eval`, `__import__`, `getattr` or dunder attributes; it may
+   take names from `anabist.drawing` (the course's Tcl writer). Then
    ngspice parses the design once at tt. Each cause is one line; no row is graded.
 2. **A sandbox around every tool run** (`anabist/sandbox.py`): ngspice, Magic, netgen and the
    design's `layout.py` (in its own process, which hands back the Tcl text) run under
@@ -166,6 +167,8 @@ try any of them by hand, e.g. `python -m anabist grade 01 --design tests/cases/b
     (non-convergence, time-out, missing subckt or pin, syntax error, missing figure);
   - `spec.py` loads `specs/table.csv`, checks measurements per corner and view, and prints
     terminal and markdown tables;
+  - `drawing.py` is the Magic Tcl writer every layout script uses (`Tcl`: boxes, wires,
+    vias, the kit's device generators, pins; `guard_ring` and `shield`);
   - `rules.py` says what a design folder may hold (netlists, layout scripts) and evaluates
     parameter expressions; `sandbox.py` wraps every tool run in bubblewrap (staff section above);
     `script_runner.py` runs a design's `layout.py` inside it;

@@ -133,8 +133,11 @@ LVS matches.
    Write down your numbers; the datasheet prints equation (18) beside the simulation.
 2. Copy the template and fill in every `?` of `generator.spice`.
 3. Grade the schematic (the layout rows fail until step 4, the schematic rows are measured).
-4. Write `layout.py`: `tcl(params)` returns the Magic Tcl body. Place each device with
-   `magic::gencell_makecell` (its `w` is one finger's width), wire, add the six pins. Draw the
+4. Write `layout.py`: `tcl(params)` returns the Magic Tcl body, written with the course's
+   writer `anabist.drawing.Tcl` (the reference uses the same). Place each device with
+   `t.device(...)`, which calls the kit's generator `magic::gencell_makecell` (its `w` is one
+   finger's width), wire with `t.box`/`t.hwire`/`t.vwire`/`t.via`, add the six pins with
+   `t.pin`. Draw the
    divider as identical unit cells on one metal3 plate, with the same metal4 stub on each top
    plate and the same neighbours (a dummy strip at the end); keep the `m` wiring away from the
    plates (the reference's first version, with the m bar 1.6 um above the plates, had 0.3 fF

@@ -231,9 +231,11 @@ noise, and the sweep at 5 dB steps (11 points). It runs 10 seeds a session:
    Write your numbers down; the datasheet prints its own beside the simulation.
 2. Copy the template and fill in every `?` of `detector.spice`.
 3. Grade the schematic. The layout rows fail until step 4, but the schematic rows are measured.
-4. Write `layout.py`: `tcl(params)` returns the Magic Tcl body.
-   - Place each device with `magic::gencell_makecell` (its `w` is one finger's width).
-   - Lay the long resistors down (`rotate 90`).
+4. Write `layout.py`: `tcl(params)` returns the Magic Tcl body, written with the course's
+   writer `anabist.drawing.Tcl` (the reference uses the same).
+   - Place each device with `t.device(...)`: the kit's generator `magic::gencell_makecell`
+     (its `w` is one finger's width).
+   - Lay the long resistors down (`t.device(..., rotate=(w, h))`).
    - Put the filter and decoupling MiMs on one vss plate. Bring each top plate out on
      metal4 and land it on metal3 1.34 um away from any MiM.
    - Keep `g` and `in` off the plate.

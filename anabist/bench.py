@@ -62,6 +62,24 @@ def _grade(lab, load: str, sandbox: str = "on") -> float:
     return dt
 
 
+def _sandbox_start(n: int) -> float:
+    """The sandbox's own cost: the median wall time of running 'true' in it, minus plain."""
+    import subprocess
+    import tempfile
+    from pathlib import Path
+    from . import sandbox
+    with tempfile.TemporaryDirectory(prefix="anabist-bench-") as tmp:
+        def med(wrap: bool) -> float:
+            out = []
+            for _ in range(n):
+                argv = sandbox.command(["true"], Path(tmp)) if wrap else ["true"]
+                t0 = time.perf_counter()
+                subprocess.run(argv, check=True)
+                out.append(time.perf_counter() - t0)
+            return statistics.median(out)
+        return med(True) - med(False)
+
+
 def main(labs_arg: str = "all", repeat: int = 5, lib_grades: bool = True) -> int:
     from . import lab as labs
     print(f"nproc {len(os.sched_getaffinity(0))} (machine: {os.cpu_count()} cores), "
@@ -82,6 +100,10 @@ def main(labs_arg: str = "all", repeat: int = 5, lib_grades: bool = True) -> int
         return 0
     targets = labs.all_labs() if labs_arg == "all" else [labs.find(x) for x in labs_arg.split(",")]
     from . import sandbox
+    if sandbox.unavailable() is None:
+        cost = _sandbox_start(repeat * 10)
+        print(f"\nsandbox start-up: {cost * 1e3:.1f} ms a tool run (median of {repeat * 10} runs of 'true', "
+              "wrapped minus plain); a grade runs a few dozen tools")
     print(f"\nshort-form grade of each reference: header in the sandbox, header without it"
           f"{', .lib in the sandbox' if lib_grades else ''}\n  sandbox: {sandbox.state()}")
     print(f"  {'lab':<24} {'sandbox (s)':>12} {'none (s)':>9} {'cost':>7}"

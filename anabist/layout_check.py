@@ -286,6 +286,46 @@ def shield(folder: Path, cell: str, layer: str, area: Rect, net: str, name: str,
                              f"{area[3]:.2f}) um")
 
 
+def capacitors(folder: Path, cell: str, ext_dir: str = "ext_lvs") -> list[tuple[float, float, str, str]]:
+    """MiM capacitors drawn in the cell itself, from Magic's extraction (``device csubckt``
+    records of the .ext file): position (um) and the two terminals' nodes."""
+    path = folder / ext_dir / f"{cell}.ext"
+    if not path.is_file():
+        raise AnabistError(f"{cell}: no extraction {path}")
+    out = []
+    for line in path.read_text().splitlines():
+        m = re.match(r'^device csubckt (\S*cap_mim\S*) (-?\d+) (-?\d+) \S+ \S+ .*?"[^"]*" "([^"]*)" \S+ \S+ "([^"]*)"',
+                     line)
+        if m:
+            out.append((int(m.group(2)) * UNIT, int(m.group(3)) * UNIT, m.group(4), m.group(5)))
+    return out
+
+
+def dummies(folder: Path, cell: str, active_net: str, dummy_net: str, name: str) -> Check:
+    """Every row and every column of the capacitor array (those on ``active_net``) ends in a
+    dummy (both plates on ``dummy_net``) on both sides, and the dummies close the array's
+    four sides: each active unit has the same kind of neighbour all around."""
+    caps = capacitors(folder, cell)
+    act = [(x, y) for x, y, a, b in caps if active_net in (a, b)]
+    dum = [(x, y) for x, y, a, b in caps if a == b == dummy_net]
+    if not act:
+        return Check(name, False, f"no capacitor on {active_net}")
+    xs = {round(x, 2) for x, _ in act + dum}
+    ys = {round(y, 2) for _, y in act + dum}
+    kind = {(round(x, 2), round(y, 2)): "a" for x, y in act}
+    kind.update({(round(x, 2), round(y, 2)): "d" for x, y in dum})
+    missing = []
+    for axis, (first, last, line) in enumerate((("left", "right", "row at y"), ("below", "above", "column at x"))):
+        for v in sorted({round(p[1 - axis], 2) for p in act}):      # each row (axis 0) or column
+            ends = [kind[k] for k in sorted(k for k in kind if k[1 - axis] == v)]
+            missing += [f"{side} of the {line} = {v:.2f} um" for side, e in ((first, ends[0]), (last, ends[-1]))
+                        if e != "d"]
+    if missing:
+        return Check(name, False, f"no dummy {missing[0]}" + (f" (and {len(missing) - 1} more)" if len(missing) > 1 else ""))
+    return Check(name, True, f"{len(act)} units inside a ring of {len(dum)} dummies on {dummy_net} "
+                             f"({len(xs)} x {len(ys)} grid), every row and column closed on both ends")
+
+
 def _overlap(a: Rect, b: Rect) -> bool:
     return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 

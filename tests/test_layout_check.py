@@ -95,3 +95,23 @@ def test_enclosure_on_rectangles_alone():
     e = lc.enclose(ring[:3] + [(9, 0, 10, 4), (9, 5, 10, 10)], (4, 4, 6, 6))
     assert not e.closed and 9 <= e.gap[0] <= 10 and 4 <= e.gap[1] <= 5
     assert lc.enclose(ring, (20, 20, 21, 21)).ring is None
+
+
+def test_dummies_close_every_row_and_column(tmp_path):
+    """A small array from Lab 3's DAC layout script (3 x 3 active units in a ring of 16
+    dummies) passes; with the left column's dummy MiMs erased it fails and says where."""
+    import runpy
+    from anabist import ROOT
+    dac = runpy.run_path(str(ROOT / "labs" / "03_sar_adc" / "reference" / "layout.py"))["dac"]
+    grid = [["b7", "b6", "b7"], ["b0", "b5", "bd"], ["b7", "b6", "b7"]]
+    body = dac({"wu": 2.6}, grid=grid)
+    for tag, extra in (("good", ""), ("no_left", "box -3um -5um 1.4um 20um\nerase mimcap\nerase mimcapcontact\n")):
+        d = tmp_path / tag
+        layout.build(body + extra, "sar_dac", d)
+        s = layout.signoff("sar_dac", d)
+        c = lc.dummies(d, "sar_dac", "top", "avss", "t.dummies")
+        if tag == "good":
+            assert s.drc_count == 0, s.drc_why
+            assert c.ok and "9 units inside a ring of 16 dummies" in c.text, c.text
+        else:
+            assert not c.ok and c.text.startswith("no dummy left of the row"), c.text

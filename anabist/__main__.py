@@ -1,4 +1,4 @@
-"""Command line: python -m anabist {check,grade,faults,datasheet,open,release,bench} ..."""
+"""Command line: python -m anabist {check,grade,layout-check,faults,datasheet,open,release,bench} ..."""
 
 from __future__ import annotations
 
@@ -23,6 +23,23 @@ def _grade(args) -> int:
         print(f"({ctx.data['seconds']:.0f} s)\n")
         ok &= report.passed
     return 0 if ok else 1
+
+
+def _layout_check(args) -> int:
+    """The lab's layout checks (guard rings, dummies, shields: what LVS cannot see), each with
+    what it found; they are rows of the lab (``LAYOUT_CHECKS``), graded alone here."""
+    lab = labs.find(args.lab)
+    rows = tuple(getattr(lab.module, "LAYOUT_CHECKS", ()))
+    if not rows:
+        raise AnabistError(f"{lab.name} has no layout checks (its checker lists no LAYOUT_CHECKS)")
+    report, _ = lab.grade(args.design, rows=rows, quiet=args.quiet)
+    if report.refused:
+        print(report.text())
+        return 1
+    for v in report.verdicts:
+        w = v.worst
+        print(f"{v.row.id:<16} {'pass' if v.passed else 'FAIL'}  {w.detail if w else 'not measured'}")
+    return 0 if report.passed else 1
 
 
 def _faults(args) -> int:
@@ -106,6 +123,11 @@ def main(argv=None) -> int:
                    "the benches no asked row needs are not run")
     g.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
     g.set_defaults(func=_grade)
+    lc = sub.add_parser("layout-check", help="a lab's layout checks (guard rings, dummies, shields), what each found")
+    lc.add_argument("lab")
+    lc.add_argument("--design", help="design folder (default: the lab's reference/)")
+    lc.add_argument("-q", "--quiet", action="store_true")
+    lc.set_defaults(func=_layout_check)
     f = sub.add_parser("faults", help="list a lab's planted faults")
     f.add_argument("lab")
     f.set_defaults(func=_faults)

@@ -228,6 +228,13 @@ def test_guard_rings_and_shield_are_drc_clean_and_tie_the_bodies(tmp_path):
 
 
 # ---------------------------------------------------------------- command line
+def test_cli_layout_check_of_a_lab_without_checks_is_one_line():
+    p = subprocess.run([sys.executable, "-m", "anabist", "layout-check", "01"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode == 2 and p.stderr.strip() == ("anabist: 01_current_generator has no layout checks "
+                                                      "(its checker lists no LAYOUT_CHECKS)")
+
+
 def test_cli_unknown_lab_is_one_line():
     p = subprocess.run([sys.executable, "-m", "anabist", "grade", "99"], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 2 and "Traceback" not in p.stderr

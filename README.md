@@ -178,7 +178,9 @@ try any of them by hand, e.g. `python -m anabist grade 01 --design tests/cases/b
   - `lab.py` loads a lab's checker and grades a design folder;
   - `status.py` keeps the reference grades of the CI form, lists the open rows, cuts releases;
   - `bench.py` is `make bench`;
-  - `python -m anabist grade|faults|datasheet|open|release|bench|check`.
+  - `python -m anabist grade|layout-check|faults|datasheet|open|release|bench|check`;
+    `layout_check.py` reads guard rings, dummies and shields from the drawn geometry (LVS cannot
+    see them): `python -m anabist layout-check LAB` prints what each check found.
 - `labs/NN_name/` — `README.md` (handout), `reference/`, `template/`, `benches/` (Jinja2
   decks), `checker.py`, `datasheet.md` (generated, committed).
 - `specs/table.csv` — every row of the brief (with the brief's figure in `brief`) and the

@@ -11,6 +11,9 @@ The package is small and lab-agnostic:
 - ``lab``       loading a lab's checker and grading a design directory
 - ``rules``     what a design folder may hold (netlists, layout scripts); safe expressions
 - ``sandbox``   bubblewrap around every tool run on a design
+- ``drawing``   the Magic Tcl writer of layout scripts (guard rings, shields)
+- ``layout_check`` guard rings, dummies and shields read from the drawn geometry
+- ``pnr``       OpenROAD place and route of a standard-cell block, its GDS into Magic
 """
 
 from pathlib import Path

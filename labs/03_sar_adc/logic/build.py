@@ -57,7 +57,8 @@ def cells_spice_path() -> Path:
 def synthesize(work: Path) -> dict:
     work.mkdir(parents=True, exist_ok=True)
     js = work / "sar_logic.json"
-    script = (HERE / "synth.ys").read_text().replace("{LIB}", str(liberty_path())).replace("{JSON}", str(js))
+    script = (HERE / "synth.ys").read_text().replace("{LIB}", str(liberty_path())).replace("{JSON}", str(js)) \
+        .replace("{VERILOG}", str(work / "sar_logic_mapped.v"))   # the same cells as Verilog, for place and route
     (work / "synth.ys").write_text(script)
     p = subprocess.run(["yosys", "-q", "-l", str(work / "yosys.log"), "-s", str(work / "synth.ys")],
                        cwd=HERE, capture_output=True, text=True)

@@ -167,6 +167,10 @@ try any of them by hand, e.g. `python -m anabist grade 01 --design tests/cases/b
     (non-convergence, time-out, missing subckt or pin, syntax error, missing figure);
   - `spec.py` loads `specs/table.csv`, checks measurements per corner and view, and prints
     terminal and markdown tables;
+  - `pnr.py` places and routes a standard-cell block with OpenROAD-flow-scripts from the very
+    netlist the benches simulate (no buffers, no resizing, no clock tree), reads the GDS into
+    Magic and builds the netgen schematic over the kit's cell netlists (the flow's own LVS
+    fails as installed);
   - `drawing.py` is the Magic Tcl writer every layout script uses (`Tcl`: boxes, wires,
     vias, the kit's device generators, pins; `guard_ring` and `shield`);
   - `rules.py` says what a design folder may hold (netlists, layout scripts) and evaluates

@@ -107,6 +107,8 @@ def _check(args) -> int:
     for k, v in pdk.check().items():
         print(f"{k:<8} {v}")
     print(f"{'sandbox':<8} {sandbox.state()}")
+    from . import pnr
+    print(f"{'orfs':<8} {pnr.flow_home()}")
     return 0
 
 

@@ -11,6 +11,10 @@ signal block needs again and again, one function each:
 - ``shield``: a grounded metal plate (metal2 or metal3 by default) over a rectangle, with
   vias down to a ground strap where the caller says.
 
+``Fet``, ``Res`` and ``Mim`` give the geometry the kit's generators draw (stripe, contact and
+pad positions of a transistor, resistor or MiM placed at a point), so that a script wires to
+them without guessing.
+
 Layout scripts import it as ``from anabist.drawing import Tcl`` (the rules let a student's
 layout.py import this module). Coordinates are um; every rectangle is written with three
 decimals (Magic's sky130 grid is 5 nm).
@@ -28,15 +32,67 @@ PROCS = (
 )
 
 # Tap rings (Magic sky130 layer names and the rules they are drawn to):
-#   tap (psubdiff / nsubdiff) 0.29 um wide here, licon 0.17 square on a 0.51 um pitch
+#   tap (psubdiff / nsubdiff) 0.41 um wide here, licon 0.17 square on a 0.51 um pitch
 #   (licon.1, .2), tap enclosure of licon 0.12 in one direction (licon.7), li 0.17 min width,
 #   mcon 0.17 square (ct.1) enclosed by metal1 0.03/0.06 (m1.4, m1.5), n-well enclosing the
 #   n+ tap by 0.18 (nwell.5a... "difftap.10") -- DRC confirms each ring drawn here.
 TAP_W = 0.41          # tap stripe width (licon 0.17 + 2 x 0.12)
 LICON = 0.17
 PITCH_CT = 0.51       # contact pitch along a ring side
-M1_W = 0.41           # metal1 strap width over the ring
 NWELL_ENC = 0.18      # n-well beyond an n+ tap
+
+
+# ---------------------------------------------------------------- the kit generators' geometry
+# Read from Magic 8.3.629's sky130A device generators (magic::gencell_makecell); the labs'
+# DRC and LVS confirm it.
+class Fet:
+    """nfet_01v8 from the generator, centred at (x, y): stripe and gate-contact positions.
+    l = 0.15: gate contacts alternate bottom (even fingers) / top (odd); l >= 0.5 with
+    ``botc 0``: every finger contacted on top and the stripes shifted down by 0.155."""
+
+    def __init__(self, x: float, y: float, w: float, l: float, nf: int):
+        self.x, self.y, self.w, self.l, self.nf = x, y, w, l, nf
+        self.alt = l < 0.3
+        self.pitch = 0.48 if self.alt else l + 0.29
+        self.sx = [x + (i - nf / 2) * self.pitch for i in range(nf + 1)]          # S/D stripes
+        self.gx = [x + (k - (nf - 1) / 2) * self.pitch for k in range(nf)]        # gate fingers
+        shift = 0.0 if self.alt else -0.155
+        self.s_lo, self.s_hi = y - w / 2 + shift, y + w / 2 + shift             # stripe extent
+        self.ring_x = nf * self.pitch / 2 + 0.655                                # li ring, half
+        if self.alt:
+            self.g_top, self.g_bot = y + w / 2 + 0.275, y - w / 2 - 0.275        # contact rows
+            self.bar = w / 2 + 0.785                                             # ring m1 bar centre
+            self.half_h = w / 2 + 0.995
+        else:
+            self.g_top, self.g_bot = y + w / 2 + 0.12, None
+            self.bar = w / 2 + 0.63
+            self.half_h = w / 2 + 0.84
+        self.half_w = self.ring_x + 0.125
+
+
+class Res:
+    """res_high_po_<width> of length l, turned 90 degrees clockwise, centred at (x, y): the
+    original bottom terminal is on the left, the top one on the right; ``viagl`` puts the
+    guard ring's metal1 bar on top, ``viagr`` at the bottom."""
+
+    def __init__(self, x: float, y: float, width: float, l: float):
+        self.x, self.y, self.width, self.l = x, y, width, l
+        self.cell = (2 * (width / 2 + 0.775), 2 * (l / 2 + 2.855))               # unrotated w, h
+        self.pad_c = l / 2 + 1.0                                                 # pad centre, from x
+        self.left, self.right = x - self.pad_c, x + self.pad_c
+        self.bar = width / 2 + 0.565                                             # ring bar centre, from y
+        self.bar_x = l / 2 + 2.62                                                # ring bar half length
+        self.half_w, self.half_h = l / 2 + 2.855, width / 2 + 0.775
+
+
+class Mim:
+    """cap_mim_m3_1 w x l centred at (x, y): metal3 bottom plate, capm and metal4 top plate."""
+
+    def __init__(self, x: float, y: float, w: float, l: float):
+        self.x, self.y, self.w, self.l = x, y, w, l
+        self.m3 = (x - w / 2 - 0.93, y - l / 2 - 0.2, x + w / 2 + 0.93, y + l / 2 + 0.2)
+        self.capm = (x - w / 2 - 0.73, y - l / 2, x + w / 2 - 0.73, y + l / 2)
+        self.m4 = (x - w / 2 - 0.535, y - l / 2 + 0.195, x + w / 2 - 0.925, y + l / 2 - 0.195)
 
 
 class Tcl:

@@ -37,58 +37,7 @@ The script draws the reference's topology for any sizes within the limits it che
 
 from __future__ import annotations
 
-from anabist.drawing import PAD, Tcl
-
-
-# ---------------------------------------------------------------- generated device geometry
-class Fet:
-    """nfet_01v8 from the generator, centred at (x, y): stripe and gate-contact positions.
-    l = 0.15: gate contacts alternate bottom (even fingers) / top (odd); l >= 0.5 with
-    ``botc 0``: every finger contacted on top and the stripes shifted down by 0.155."""
-
-    def __init__(self, x: float, y: float, w: float, l: float, nf: int):
-        self.x, self.y, self.w, self.l, self.nf = x, y, w, l, nf
-        self.alt = l < 0.3
-        self.pitch = 0.48 if self.alt else l + 0.29
-        self.sx = [x + (i - nf / 2) * self.pitch for i in range(nf + 1)]          # S/D stripes
-        self.gx = [x + (k - (nf - 1) / 2) * self.pitch for k in range(nf)]        # gate fingers
-        shift = 0.0 if self.alt else -0.155
-        self.s_lo, self.s_hi = y - w / 2 + shift, y + w / 2 + shift             # stripe extent
-        self.ring_x = nf * self.pitch / 2 + 0.655                                # li ring, half
-        if self.alt:
-            self.g_top, self.g_bot = y + w / 2 + 0.275, y - w / 2 - 0.275        # contact rows
-            self.bar = w / 2 + 0.785                                             # ring m1 bar centre
-            self.half_h = w / 2 + 0.995
-        else:
-            self.g_top, self.g_bot = y + w / 2 + 0.12, None
-            self.bar = w / 2 + 0.63
-            self.half_h = w / 2 + 0.84
-        self.half_w = self.ring_x + 0.125
-
-
-class Res:
-    """res_high_po_<width> of length l, turned 90 degrees clockwise, centred at (x, y): the
-    original bottom terminal is on the left, the top one on the right; ``viagl`` puts the
-    guard ring's metal1 bar on top, ``viagr`` at the bottom."""
-
-    def __init__(self, x: float, y: float, width: float, l: float):
-        self.x, self.y, self.width, self.l = x, y, width, l
-        self.cell = (2 * (width / 2 + 0.775), 2 * (l / 2 + 2.855))               # unrotated w, h
-        self.pad_c = l / 2 + 1.0                                                 # pad centre, from x
-        self.left, self.right = x - self.pad_c, x + self.pad_c
-        self.bar = width / 2 + 0.565                                             # ring bar centre, from y
-        self.bar_x = l / 2 + 2.62                                                # ring bar half length
-        self.half_w, self.half_h = l / 2 + 2.855, width / 2 + 0.775
-
-
-class Mim:
-    """cap_mim_m3_1 w x l centred at (x, y): metal3 bottom plate, capm and metal4 top plate."""
-
-    def __init__(self, x: float, y: float, w: float, l: float):
-        self.x, self.y, self.w, self.l = x, y, w, l
-        self.m3 = (x - w / 2 - 0.93, y - l / 2 - 0.2, x + w / 2 + 0.93, y + l / 2 + 0.2)
-        self.capm = (x - w / 2 - 0.73, y - l / 2, x + w / 2 - 0.73, y + l / 2)
-        self.m4 = (x - w / 2 - 0.535, y - l / 2 + 0.195, x + w / 2 - 0.925, y + l / 2 - 0.195)
+from anabist.drawing import PAD, Fet, Mim, Res, Tcl
 
 
 NFET, RES35, RES141, MIM = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__res_high_po_0p35",

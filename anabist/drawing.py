@@ -46,17 +46,18 @@ NWELL_ENC = 0.18      # n-well beyond an n+ tap
 # Read from Magic 8.3.629's sky130A device generators (magic::gencell_makecell); the labs'
 # DRC and LVS confirm it.
 class Fet:
-    """nfet_01v8 from the generator, centred at (x, y): stripe and gate-contact positions.
-    l = 0.15: gate contacts alternate bottom (even fingers) / top (odd); l >= 0.5 with
-    ``botc 0``: every finger contacted on top and the stripes shifted down by 0.155."""
+    """nfet_01v8 (or, ``p=True``, pfet_01v8) from the generator, centred at (x, y): stripe and
+    gate-contact positions. l = 0.15: gate contacts alternate bottom (even fingers) / top
+    (odd); l >= 0.5 with ``botc 0``: every finger contacted on top and the stripes shifted
+    down by 0.155 (nfet) or 0.18 (pfet)."""
 
-    def __init__(self, x: float, y: float, w: float, l: float, nf: int):
+    def __init__(self, x: float, y: float, w: float, l: float, nf: int, p: bool = False):
         self.x, self.y, self.w, self.l, self.nf = x, y, w, l, nf
         self.alt = l < 0.3
         self.pitch = 0.48 if self.alt else l + 0.29
         self.sx = [x + (i - nf / 2) * self.pitch for i in range(nf + 1)]          # S/D stripes
         self.gx = [x + (k - (nf - 1) / 2) * self.pitch for k in range(nf)]        # gate fingers
-        shift = 0.0 if self.alt else -0.155
+        shift = 0.0 if self.alt else (-0.18 if p else -0.155)
         self.s_lo, self.s_hi = y - w / 2 + shift, y + w / 2 + shift             # stripe extent
         self.ring_x = nf * self.pitch / 2 + 0.655                                # li ring, half
         if self.alt:
@@ -64,7 +65,7 @@ class Fet:
             self.bar = w / 2 + 0.785                                             # ring m1 bar centre
             self.half_h = w / 2 + 0.995
         else:
-            self.g_top, self.g_bot = y + w / 2 + 0.12, None
+            self.g_top, self.g_bot = y + w / 2 + (0.14 if p else 0.12), None
             self.bar = w / 2 + 0.63
             self.half_h = w / 2 + 0.84
         self.half_w = self.ring_x + 0.125
@@ -190,6 +191,56 @@ class Tcl:
                 self.box("viali", cx - s, cy - s, cx + s, cy + s, f"{what}: mcon")
         return {"outer": (ox1, oy1, ox2, oy2), "x_left": x1 - w / 2, "x_right": x2 + w / 2,
                 "y_bottom": y1 - w / 2, "y_top": y2 + w / 2}
+
+    def matched_row(self, fingers: str, devs: dict[str, dict], p: bool, w: float, l: float,
+                    x0: float, y: float, pitch: float = 1.4, strip: float = 0.8) -> dict:
+        """Single-finger transistors side by side in the order of ``fingers`` (e.g.
+        ``"DABBAABBAD"``: A and B interdigitated, a dummy D at each end), each its own
+        generated device (``devs[letter]["name"]`` and a finger index name the instance, so
+        LVS sees them in parallel: give the schematic each device's total width and the
+        dummies as devices too). ``devs[letter]`` names its nets ``g``, ``d``, ``s``; each
+        finger's source is its left stripe, its drain the right one (every finger the same
+        way round). Gates are wired up to one metal2 strip per gate net above the row, drains
+        and sources down to one metal2 strip per net below it. Returns each net's strip
+        (``y``), the row's extent (``x1``, ``x2``, ``y1``, ``y2`` of the devices) and the
+        strips' span (``top``, ``bottom``) for a guard ring around them."""
+        gen = "sky130_fd_pr__pfet_01v8" if p else "sky130_fd_pr__nfet_01v8"
+        extra = {} if l < 0.3 else {"botc": 0}
+        n = len(fingers)
+        xs = [x0 + k * pitch for k in range(n)]
+        f0 = Fet(0.0, y, w, l, 1, p=p)
+        if f0.alt:
+            raise ValueError("matched_row draws l >= 0.3 um (gate contacts on top)")
+        gates = sorted({devs[c]["g"] for c in fingers})
+        below = sorted({devs[c][k] for c in fingers for k in ("d", "s")} - set(gates))
+        below += [g for g in gates if any(devs[c]["d"] == g or devs[c]["s"] == g for c in fingers)]
+        g_y = {net: f0.g_top + 0.6 + k * strip for k, net in enumerate(gates)}
+        b_y = {net: f0.s_lo - 0.6 - k * strip for k, net in enumerate(below)}
+        lo, hi = xs[0] - 0.6, xs[-1] + 0.6
+        for net, yy in list(g_y.items()) + list(b_y.items()):
+            self.hwire("metal2", lo, hi, yy, 0.3, f"{net}: strip")
+        count: dict[str, int] = {}
+        for x, c in zip(xs, fingers):
+            d = devs[c]
+            k = count[c] = count.get(c, -1) + 1
+            self.device(f"{d['name']}_{k}", gen, x, y, w=w, l=l, nf=1, guard=0, **extra)
+            self.vwire("metal1", x, f0.g_top, g_y[d["g"]], 0.26, f"{d['g']}: gate")
+            self.via(x, g_y[d["g"]], 1, 2, f"{d['g']}: gate", m1pad=(0.32, 0.4))
+            for sx, net in ((x - f0.pitch / 2, d["s"]), (x + f0.pitch / 2, d["d"])):
+                self.vwire("metal1", sx, f0.s_lo + 0.1, b_y[net], 0.23, f"{net}: stripe")
+                self.via(sx, b_y[net], 1, 2, net, m1pad=(0.32, 0.4))
+        # a net with a strip above and one below (a dummy's gate on its rail): joined on metal3
+        # right of the row
+        for k, net in enumerate(sorted(set(g_y) & set(b_y))):
+            xj = hi + 0.6 + k * strip
+            for yy in (g_y[net], b_y[net]):
+                self.hwire("metal2", hi, xj, yy, 0.3, f"{net}: to its other strip")
+                self.via(xj, yy, 2, 3, net)
+            self.vwire("metal3", xj, b_y[net], g_y[net], 0.3, f"{net}: strip to strip")
+            hi = max(hi, xj + 0.25)
+        return {"y": {**g_y, **b_y}, "x1": xs[0] - 0.55, "x2": xs[-1] + 0.55,
+                "y1": f0.s_lo - 0.1, "y2": f0.g_top + 0.2, "left": lo, "right": hi,
+                "top": max(g_y.values()) + 0.15, "bottom": min(b_y.values()) - 0.15}
 
     def shield(self, layer: str, x1: float, y1: float, x2: float, y2: float,
                ground: list[tuple[float, float]] = (), down_to: int = 1, note: str = "") -> None:

@@ -115,3 +115,28 @@ def test_dummies_close_every_row_and_column(tmp_path):
             assert c.ok and "9 units inside a ring of 16 dummies" in c.text, c.text
         else:
             assert not c.ok and c.text.startswith("no dummy left of the row"), c.text
+
+
+def test_matched_row_in_its_ring_is_clean_and_merges_the_fingers(tmp_path):
+    """Tcl.matched_row: a pfet pair interdigitated (D ABBA ABBA D) in an n-well ring: DRC 0,
+    LVS against two W=16 devices and the W=8 dummy, and the ring check finds it closed."""
+    t = Tcl()
+    devs = {"A": dict(name="XM1", g="inp", d="xp", s="tail"), "B": dict(name="XM2", g="inn", d="xn", s="tail"),
+            "D": dict(name="XMD", g="avdd", d="avdd", s="avdd")}
+    r = t.matched_row("DABBAABBAD", devs, True, 4.0, 0.5, 0.0, 0.0)
+    ring = t.guard_ring("n", r["left"] - 0.5, r["bottom"] - 0.5, r["right"] + 0.5, r["top"] + 0.5)
+    for k, net in enumerate(["inp", "inn", "xp", "xn", "tail", "avdd"]):
+        t.pin(net, "metal2", r["left"], r["y"][net] - 0.15, r["left"] + 0.3, r["y"][net] + 0.15, k + 1)
+    t.hwire("metal2", r["right"], ring["x_right"], r["y"]["avdd"], 0.3)
+    t.via(ring["x_right"], r["y"]["avdd"], 1, 2, "the rail to the ring")
+    layout.build(t.text("row"), "row", tmp_path)
+    s = layout.signoff("row", tmp_path)
+    assert s.drc_count == 0, s.drc_why
+    sch = tmp_path / "sch.spice"
+    sch.write_text(".subckt row inp inn xp xn tail avdd\n"
+                   "XM1 xp inp tail avdd sky130_fd_pr__pfet_01v8 W=16 L=0.5\n"
+                   "XM2 xn inn tail avdd sky130_fd_pr__pfet_01v8 W=16 L=0.5\n"
+                   "XMD avdd avdd avdd avdd sky130_fd_pr__pfet_01v8 W=8 L=0.5\n.ends row\n")
+    assert layout.lvs(s.lvs_netlist, "row", sch, "row", tmp_path).clean
+    c = lc.ring(tmp_path, "row", s.lvs_netlist.read_text(), ("inp", "inn"), "n", "avdd", "t")
+    assert c.ok and "XM1_0" in c.text and "XM2_3" in c.text, c.text

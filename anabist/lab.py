@@ -7,6 +7,8 @@ A lab folder ``labs/NN_name/`` holds ``checker.py`` with:
     FILES = ("generator.spice", ...)     # files a design folder must hold
     INTERFACE = {"generator.spice": {"current_generator": ("in", "out", ...)}}   # checked by rules
     EXTERNAL = {"sar_logic": Path(...)}  # optional: subckts the lab puts beside the design
+    PYTHON_IMPORTS = {"tester.py": ("math", "numpy")}   # optional: a .py file's allowed imports
+                                         # (default: rules.LAYOUT_IMPORTS); it runs in the sandbox
     FAULTS = [Fault(...), ...]           # planted faults
     def measure(ctx) -> list[Measurement]
     def notes(ctx) -> str                # optional: datasheet text (figures, hand vs sim)
@@ -193,7 +195,8 @@ class Lab:
             elif f.endswith(".spice"):
                 why += rules.check_netlist(path, name, self.interface.get(f, {}), tuple(self.external))
             elif f.endswith(".py"):
-                why += rules.check_python(path, name)
+                allowed = getattr(self.module, "PYTHON_IMPORTS", {}).get(f, rules.LAYOUT_IMPORTS)
+                why += rules.check_python(path, name, allowed)
         return why or self._parse(design, shown)
 
     def _parse(self, design: Path, shown: str) -> list[str]:

@@ -63,11 +63,13 @@ def run_magic(script: str, workdir: Path, name: str, timeout: float = 600, who: 
 RUNNER = Path(__file__).resolve().parent / "script_runner.py"
 
 
-def run_script(script: Path, func: str, params: dict, workdir: Path, who: str, timeout: float = 300) -> str:
+def run_script(script: Path, func: str, params: dict, workdir: Path, who: str, timeout: float = 300,
+               kind: str = "text"):
     """``func(params)`` of a design's layout script, run in its own sandboxed process (a
     Python that may write only ``workdir``, 30 CPU seconds, 64 MiB of output); the Tcl text
-    it returns. An exception in the script is an AnabistError (the layout's rows fail, the
-    schematic is still graded); SystemExit, an endless loop, endless output or a crash refuse
+    it returns (``kind="json"``: the dict or list it returns, e.g. a tester's figures). An
+    exception in the script is an AnabistError (the layout's rows fail, the schematic is still
+    graded); SystemExit, an endless loop, endless output or a crash refuse
     the design (DesignRefused). Either is one line naming the script and, where Python knows
     it, the line."""
     if workdir.exists():
@@ -75,7 +77,7 @@ def run_script(script: Path, func: str, params: dict, workdir: Path, who: str, t
     workdir.mkdir(parents=True)
     (workdir / "params.json").write_text(json.dumps(params))
     argv = [sys.executable, "-I", str(RUNNER), str(Path(script).resolve()), func,
-            str(workdir / "params.json"), str(workdir)]
+            str(workdir / "params.json"), str(workdir)] + (["json"] if kind == "json" else [])
     log = workdir / "print.log"
     rc = sandbox.run(argv, workdir, log, sandbox.SCRIPT, timeout, reads=(Path(script).resolve(),))
     if rc is None:
@@ -91,6 +93,11 @@ def run_script(script: Path, func: str, params: dict, workdir: Path, who: str, t
         line = f":{result['line']}" if result.get("line") else ""
         msg = f"{who}{line}: {result['error']}"
         raise DesignRefused([msg]) if result.get("refuse") else AnabistError(msg)
+    if kind == "json":
+        body = workdir / "body.json"
+        if not body.is_file():
+            raise AnabistError(f"{who}: returned nothing")
+        return json.loads(body.read_text(errors="replace"))
     body = workdir / "body.tcl"
     if not body.is_file():
         raise AnabistError(f"{who}: returned no Tcl text")

@@ -1,9 +1,10 @@
-"""Runs a design's layout script inside the sandbox (``python -I script_runner.py ...``).
+"""Runs a design's script (a layout script, a tester) inside the sandbox (``python -I script_runner.py ...``).
 
-    script_runner.py SCRIPT FUNC PARAMS.json OUT_FOLDER
+    script_runner.py SCRIPT FUNC PARAMS.json OUT_FOLDER [json]
 
-calls ``FUNC(params)`` of SCRIPT and writes the Tcl text it returns to OUT_FOLDER/body.tcl,
-and OUT_FOLDER/result.json: {"ok": true} or {"error": "...", "line": N}. Whatever the script
+calls ``FUNC(params)`` of SCRIPT and writes the Tcl text it returns to OUT_FOLDER/body.tcl (or,
+with ``json``, the dict or list it returns to OUT_FOLDER/body.json), and OUT_FOLDER/result.json:
+{"ok": true} or {"error": "...", "line": N}. Whatever the script
 prints goes to the log file the caller gave as stdout (limited in size by the sandbox).
 Every exception, SystemExit and KeyboardInterrupt included, becomes the error and the line
 of the script where it was raised. Nothing of anabist is imported here: this file runs alone.
@@ -18,6 +19,7 @@ import traceback
 
 def main() -> int:
     script, func, params_path, out = sys.argv[1:5]
+    want_json = sys.argv[5:6] == ["json"]
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     sys.path.insert(0, root)                       # a script may use the project's own helpers
     with open(params_path) as f:
@@ -29,7 +31,18 @@ def main() -> int:
             result = {"error": f"defines no function {func}(params)", "line": None, "refuse": True}
         else:
             body = ns[func](params)
-            if not isinstance(body, str):
+            if want_json:
+                try:
+                    text = json.dumps(body, allow_nan=True) if isinstance(body, (dict, list)) else None
+                except (TypeError, ValueError):
+                    text = None
+                if text is None:
+                    result = {"error": f"{func}(params) returned {type(body).__name__}, not a dict of "
+                                       "numbers and text", "line": None}
+                else:
+                    with open(os.path.join(out, "body.json"), "w") as f:
+                        f.write(text)
+            elif not isinstance(body, str):
                 result = {"error": f"{func}(params) returned {type(body).__name__}, not the Tcl text",
                           "line": None}
             else:

@@ -920,19 +920,20 @@ def plots(ctx, outdir: Path) -> list[Path]:
         # the error of the fitted gain against the reference, along the reference's input axis
         g_fit = np.interp(r["pin"], cv[:, 0], cv[:, 1], left=np.nan, right=np.nan)
         ax[1].plot(r["pin"], g_fit - (r["gain"] + 20 * math.log10(2)), "-", color=line.get_color(), label=c)
-    ax[0].set(xlabel="available input power, dBm", ylabel="gain, dB (S21 at large signal)",
-              title="LNA compression: reference (solid), the tester's cubic from ADC codes (dashed, points); "
-                    "P1dB: reference (dotted), estimate (dash-dot)")
+    ax[0].set(xlabel="available input power, dBm", ylabel="gain, dB (S21 at large signal)")
+    ax[0].set_title("LNA compression: single tones (solid); the tester's cubic from ADC codes (dashed,\n"
+                    "its points); P1dB: single tones (dotted), the tester's (dash-dot)", fontsize=9)
     ax[0].set_xlim(-35, -5)
     ax[1].axhline(0, color="k", lw=0.5)
-    ax[1].set(xlabel="available input power, dBm", ylabel="dB", title="fitted gain minus reference gain")
+    ax[1].set(xlabel="available input power, dBm", ylabel="dB")
+    ax[1].set_title("the tester's fitted gain minus the single tones' gain", fontsize=9)
     ax[1].set_xlim(-35, -5)
     for a in ax:
         a.grid(True, alpha=0.3)
         a.legend(fontsize=6)
     fig.tight_layout()
     out = [outdir / "compression_fit.png"]
-    fig.savefig(out[0], dpi=110)
+    fig.savefig(out[0], dpi=90)
     plt.close(fig)
     keep = HERE / "plots"
     keep.mkdir(exist_ok=True)

@@ -51,10 +51,11 @@ def graded_all(reference):
 
 def test_open_list_of_the_landed_labs(graded_all):
     opened = {o.row.id: o for o in status.open_rows(spec.load(), graded_all)}
-    assert "st.gain_err" in opened and "no lab grades block self_test" in opened["st.gain_err"].why
+    # Lab 4 grades block self_test: st.gain_err is measured and meets the brief's 1 dB
+    assert "st.gain_err" not in opened
     assert "adc.area" in opened and "estimate" in opened["adc.area"].why
     # every other row of a landed lab passes in the short form
-    assert all(o.row.block == "self_test" or o.row.id == "adc.area" for o in opened.values()), opened
+    assert set(opened) == {"adc.area"}, opened
 
 
 def test_cli_prints_the_list_from_this_runs_grades(graded_all):
@@ -62,9 +63,8 @@ def test_cli_prints_the_list_from_this_runs_grades(graded_all):
                        capture_output=True, text=True)
     assert p.returncode == 0 and "Traceback" not in p.stderr
     lines = p.stdout.splitlines()
-    assert lines[0].startswith("open: 2 row(s)")
+    assert lines[0].startswith("open: 1 row(s)")
     assert re.match(r"\s+adc\.area\s+release 2\s+measured only as estimate", lines[1])
-    assert re.match(r"\s+st\.gain_err\s+release 4\s+not measured yet", lines[2])
 
 
 def test_release_is_refused_while_a_row_is_open_and_cut_when_none(graded_all, tmp_path):
@@ -73,7 +73,7 @@ def test_release_is_refused_while_a_row_is_open_and_cut_when_none(graded_all, tm
     assert "adc.area" in str(e.value) and "st.gain_err" not in str(e.value) and "\n" not in str(e.value)
     with pytest.raises(AnabistError) as e:
         status.release(4, grade_missing=False, tag=False, readme=tmp_path / "README.md")
-    assert "st.gain_err" in str(e.value) and "adc.area" in str(e.value)
+    assert "st.gain_err" not in str(e.value) and "adc.area" in str(e.value)
     readme = tmp_path / "README.md"
     readme.write_text("# x\n")
     status.release(1, grade_missing=False, tag=False, readme=readme)

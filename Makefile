@@ -4,7 +4,7 @@ LAB    ?= all
 N      ?= 200
 SUDO   ?= $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: help setup check test open release bench grade mc full datasheets hand-analysis lna lab01 lab02 lab03 clean
+.PHONY: help setup check test open release bench grade mc full datasheets hand-analysis lna lab01 lab02 lab03 lab04 clean
 
 help:
 	@echo "make setup        install the Python packages and bubblewrap, check ngspice 45, Magic 8.3, netgen, Yosys, sky130A, the sandbox"
@@ -17,7 +17,7 @@ help:
 	@echo "make full LAB=01  every corner (5 processes x 3 supplies x 3 temperatures) and 200 seeds"
 	@echo "make datasheets   regenerate labs/*/datasheet.md, the plots in build/ and the README's Release 1 table"
 	@echo "make hand-analysis  regenerate specs/hand_analysis.md (the Release 1 milestone's analysis)"
-	@echo "make lna | lab01 | lab02 | lab03   grade one lab"
+	@echo "make lna | lab01 | lab02 | lab03 | lab04   grade one lab"
 
 # bubblewrap (Debian's package) is the sandbox every tool run on a design goes through
 setup:
@@ -66,6 +66,8 @@ lab02:
 	$(PYTHON) -m anabist grade 02
 lab03:
 	$(PYTHON) -m anabist grade 03
+lab04:
+	$(PYTHON) -m anabist grade 04
 
 clean:
 	rm -rf build .pytest_cache

@@ -55,8 +55,9 @@ jinja2, matplotlib, pytest, all served by PyPI: no package stands in for another
 | 01 | `labs/01_current_generator` | RF test-current generator with a matched-capacitor divider |
 | 02 | `labs/02_power_detector` | RF power detector: DC output vs input power at 2.1 GHz |
 | 03 | `labs/03_sar_adc` | 8-bit 1 MS/s SAR ADC: MiM DAC, StrongARM, sky130_fd_sc_hd logic on its own supply |
+| 04 | `labs/04_self_test` | the LNA's self-test: detector readings through an interface and the ADC, a Python tester (gain by current injection, P1dB by a cubic fit) |
 
-Per lab: `make lna`, `make lab01`, `make lab02`, `make lab03`; `make mc LAB=01 N=500` (Monte Carlo),
+Per lab: `make lna`, `make lab01`, `make lab02`, `make lab03`, `make lab04`; `make mc LAB=01 N=500` (Monte Carlo),
 `make full LAB=01` (all 45 corners), `make datasheets`.
 
 ## Release 1: hand analysis, the LNA under test, Lab 1 and Lab 2

@@ -20,9 +20,10 @@ Benches (benches/): ``rf.spice.j2`` (the RF part: detector outputs at every stim
 ``interface.spice.j2`` (st_amp alone on those outputs, one window a reading), Lab 3's
 ``convert.spice.j2`` (the ADC on the interface's outputs, its logic as the XSPICE twin),
 ``e2e.spice.j2`` (one reading a corner from the RF source to the ADC's code in one deck: the
-ADC's input it samples must agree with the composition's within half an LSB), ``reference.spice.j2`` (the reference answers: S21
-by AC and the input P1dB by single tones, as Lab 0 measures them, on the LNA as it sits on the
-chip), ``characterize.spice.j2`` (the stored fits, made once per design at tt).
+ADC's input it samples must agree with the composition's within half an LSB),
+``reference.spice.j2`` (the reference answers: S21 by AC and the input P1dB by single tones, as
+Lab 0 measures them, on the LNA as it sits on the chip), ``characterize.spice.j2`` (the stored
+fits, made once per design at tt).
 """
 
 from __future__ import annotations
@@ -203,8 +204,9 @@ def interface_deck(ctx, corner, st: str, views: dict, reads: list, name: str, st
     n = len(reads)
     probes = stress_probes(Path(st), BENCH_PINS) if stress else []
     text = ctx.bench("interface.spice.j2", corner=corner, views=views, options="reltol=1e-4", st=st,
-                     ibias=AMP_IBIAS, pwl=pwl, nread=n, window=T_WINDOW, t_az=T_AZ, t_az2=T_AZ2, t_zero=T_ZERO, t_rf=T_RF,
-                     t_rfoff=T_RFOFF, det_filter=detector_filter(),
+                     ibias=AMP_IBIAS, pwl=pwl, nread=n, window=T_WINDOW, t_az=T_AZ, t_az2=T_AZ2, t_zero=T_ZERO,
+                     t_rf=T_RF,
+                     t_rfoff=T_RFOFF, t_az2on=T_AZ2ON, det_filter=detector_filter(),
                      t_read=T_READ, ramp=RAMP, tstep="1n", tstop=n * T_WINDOW, stress=probes, labels=order)
     return Deck(name, text, source=ctx.src("self_test.spice"), expects=("read_0",), timeout=max(900, 30 * n))
 
@@ -308,7 +310,8 @@ def rf_readings(r, steps: list, used=None) -> list[dict]:
             for ch, a, b in (("m", ma, mb), ("o", oa, ob)):
                 vd = b - d["off"][ch]
                 if (name, ch) in used and abs(b - a) > max(SETTLED * abs(vd), SETTLED_ABS):
-                    raise AnabistError(f"{r.deck.source}: the {ch} detector still moves {abs(b - a) / abs(vd) * 100:.2f} % "
+                    raise AnabistError(f"{r.deck.source}: the {ch} detector still moves "
+                                       f"{abs(b - a) / abs(vd) * 100:.2f} % "
                                        f"at stimulus {name} after {RF_TSTOP * 1e9:g} ns")
             d["steps"][name] = {"m": float(mb), "o": float(ob)}
             if f"amp_{name}" in v:
@@ -910,7 +913,8 @@ def plots(ctx, outdir: Path) -> list[Path]:
     fig, ax = plt.subplots(1, 2, figsize=(13, 4.8))
     for c in done:
         r, e = refs[c], est[c]
-        line, = ax[0].plot(r["pin"], r["gain"] + 20 * math.log10(2), "-", lw=1.0, label=f"{c}: single tones (reference)")
+        line, = ax[0].plot(r["pin"], r["gain"] + 20 * math.log10(2), "-", lw=1.0,
+                           label=f"{c}: single tones (reference)")
         cv = np.array(e["curve"])
         pt = np.array(e["points"])
         ax[0].plot(cv[:, 0], cv[:, 1], "--", color=line.get_color(), lw=1.0, label=f"{c}: the tester's cubic")
@@ -996,11 +1000,13 @@ def notes(ctx) -> str:
     st = d.get("stress")
     if st:
         lines += ["", "Stress (st_amp, every reading of the test): " + "; ".join(
-            f"{c}: {max(v.values(), key=lambda t: t[0])[0]:.3f} V, forward {max(v.values(), key=lambda t: t[1])[1]:+.3f} V"
+            f"{c}: {max(v.values(), key=lambda t: t[0])[0]:.3f} V, "
+            f"forward {max(v.values(), key=lambda t: t[1])[1]:+.3f} V"
             for c, v in st.items()) + "."]
     lay = d.get("layout")
     if lay:
-        lines += ["", "Layout: " + "; ".join(f"{k} {v['width']:.1f} x {v['height']:.1f} um, DRC {v['drc']}, LVS {v['lvs']}"
+        lines += ["", "Layout: " + "; ".join(f"{k} {v['width']:.1f} x {v['height']:.1f} um, DRC {v['drc']}, "
+                                             f"LVS {v['lvs']}"
                                              if isinstance(v, dict) else f"{k}: {v}" for k, v in lay.items()) + "."]
     ms = d.get("measurements", [])
     if ms:

@@ -9,9 +9,11 @@
 .options {{ options }}
 .include "{{ det }}"
 .include "{{ st }}"
+* the chip's supply and the detectors' bias currents from its bias generator (ideal, bench only)
 VDD vdd 0 {vdd}
 IBM vdd ibm {{ ibias }}
 IBO vdd ibo {{ ibias }}
+* the characterisation sources (amplitudes set per point)
 VM pm 0 DC 0 SIN(0 0 {{ f0 }})
 VO po 0 DC 0 SIN(0 0 {{ f0 }})
 XDM pm om rm vdd 0 ibm power_detector

@@ -3,7 +3,8 @@
 * levels (their settled RF-off and RF-on outputs from the RF bench, {{ '%g' % (ramp * 1e9) }} ns ramps),
 * behind their output filters (Lab 2's R2 and C2: {{ '%.3g' % (det_filter[0] / 1e3) }} kOhm, {{ '%.3g' % (det_filter[1] * 1e15) }} fF,
 * bench elements), and for the test controller's logic (mux, gain, auto-zero). A window starts
-* with auto-zero high and the previous reading's RF on; RF turns off {{ '%g' % (t_rfoff * 1e9) }} ns later.
+* with the new gain and channel and az1 high and the previous reading's RF on; RF turns off
+* {{ '%g' % (t_rfoff * 1e9) }} ns later, az2 rises {{ '%g' % (t_az2on * 1e9) }} ns later. The readings run in the test's order (rising gain).
 * In each window: auto-zero until {{ '%g' % (t_az * 1e9) }} ns (the second stage {{ '%g' % (t_az2 * 1e9) }} ns), the zero reading's sampling
 * instant at {{ '%g' % (t_zero * 1e9) }} ns, RF on at {{ '%g' % (t_rf * 1e9) }} ns, the reading's sampling
 * instant at {{ '%g' % (t_read * 1e9) }} ns (the SAR ADC's sampling edges, 1 us apart).
@@ -11,6 +12,7 @@
 {{ c.header(lib, corner) }}
 .options {{ options }}
 .include "{{ st }}"
+* the chip's supply (ideal, bench only)
 VDD vdd 0 {vdd}
 * the interface's bias current, drawn out of ib by the chip's bias generator (ideal, bench only)
 IB ib 0 {{ ibias }}

@@ -72,7 +72,7 @@ def start():
 
 def test_the_corpus_is_large_and_covers_every_lab():
     assert len(CASES_) >= 30
-    assert {c["lab"] for c in CASES_} == {"00", "01", "02", "03"}
+    assert {c["lab"] for c in CASES_} == {"00", "01", "02", "03", "04"}
     assert sorted(c["case"] for c in CASES_) == sorted(p.name for p in CORPUS.iterdir() if p.is_dir())
 
 

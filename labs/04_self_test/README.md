@@ -153,6 +153,14 @@ feed A1's output back into A1's input during auto-zero (it oscillated at gain 16
 
 ## The tester (your code)
 
+The tester is part of the design you hand in: in a product the test program's arithmetic (how
+codes become a gain, which curve is fitted, where the 1 dB point is read) is as much the
+self-test as the interface is, and a bad fit fails the LNA's test as surely as a bad
+amplifier. So `tester.py` is graded like the netlist, by the rows, and it runs like a layout
+script: in its own sandboxed process (anabist's script runner, 30 CPU seconds, no files, no
+network), with imports limited to math and numpy, checked before anything runs. The grader
+never imports it.
+
 `test(data)` gets the codes of every reading (RF off after auto-zero, and RF on), and what the
 test program knows: the ADC's nominal reference and bits, the interface's gains and the two
 channels' stored fits (made once, at tt), the board, the generator's C1/C2 and R1 measured at

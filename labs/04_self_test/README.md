@@ -157,7 +157,7 @@ The tester is part of the design you hand in: in a product the test program's ar
 codes become a gain, which curve is fitted, where the 1 dB point is read) is as much the
 self-test as the interface is, and a bad fit fails the LNA's test as surely as a bad
 amplifier. So `tester.py` is graded like the netlist, by the rows, and it runs like a layout
-script: in its own sandboxed process (anabist's script runner, 30 CPU seconds, no files, no
+script: in its own sandboxed process (anabist's script runner, 30 CPU seconds, writing only its run folder, no
 network), with imports limited to math and numpy, checked before anything runs. The grader
 never imports it.
 

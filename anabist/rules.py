@@ -481,7 +481,7 @@ def _check_references(lines: list[Line], shown: str, subckts: dict, external: tu
     return out
 
 
-# ---------------------------------------------------------------- layout scripts
+# ---------------------------------------------------------------- Python scripts (layout, tester)
 LAYOUT_IMPORTS = ("__future__", "math", "itertools", "functools", "dataclasses", "typing",
                   "collections", "fractions", "decimal", "string", "textwrap")
 # the project's Magic Tcl writer: only as 'from anabist.drawing import Tcl, ...' (an
@@ -494,7 +494,8 @@ _FORBIDDEN_NAMES = {"open", "exec", "eval", "compile", "__import__", "globals", 
 
 def check_python(path: Path, shown: str, allowed: tuple[str, ...] = LAYOUT_IMPORTS,
                  allowed_from: tuple[str, ...] = LAYOUT_FROM) -> list[str]:
-    """Reasons why a layout script is refused: it may only compute the Tcl text."""
+    """Reasons why a design's Python script (a layout script, a tester) is refused: it may only
+    compute (the Tcl text, the figures asked for)."""
     text, why = read_text(path, shown)
     if text is None:
         return why
@@ -510,19 +511,19 @@ def check_python(path: Path, shown: str, allowed: tuple[str, ...] = LAYOUT_IMPOR
         if isinstance(node, ast.Import):
             for a in node.names:
                 if a.name not in ok:
-                    why.append(f"{shown}:{line}: 'import {a.name}': a layout script may import only "
+                    why.append(f"{shown}:{line}: 'import {a.name}': a design's Python script may import only "
                                f"{', '.join(allowed)}")
         elif isinstance(node, ast.ImportFrom):
             if node.level or (node.module or "") not in ok | set(allowed_from) \
                     or any(a.name == "*" for a in node.names):
-                why.append(f"{shown}:{line}: 'from {'.' * node.level}{node.module or ''} import ...': a layout "
-                           f"script may import only {', '.join(allowed)} and names from "
+                why.append(f"{shown}:{line}: 'from {'.' * node.level}{node.module or ''} import ...': a design's "
+                           f"Python script may import only {', '.join(allowed)} and names from "
                            f"{', '.join(allowed_from)}")
         elif isinstance(node, ast.Name) and node.id in _FORBIDDEN_NAMES:
-            why.append(f"{shown}:{line}: '{node.id}' is not allowed in a layout script: it only computes "
-                       "the Tcl text (no files, no dynamic code)")
+            why.append(f"{shown}:{line}: '{node.id}' is not allowed in a design's Python script: it only "
+                       "computes (no files, no dynamic code)")
         elif isinstance(node, ast.Attribute) and node.attr.startswith("__"):
-            why.append(f"{shown}:{line}: attribute '{node.attr}' is not allowed in a layout script")
+            why.append(f"{shown}:{line}: attribute '{node.attr}' is not allowed in a design's Python script")
     first: dict[str, str] = {}              # one reason a line: the outermost of a chain
     for w in why:
         first.setdefault(w.split(": ", 1)[0], w)

@@ -13,6 +13,7 @@ subckt or pin, a syntax error, or a figure the bench never produced.
 
 from __future__ import annotations
 
+import hashlib
 import math
 import os
 import re
@@ -193,6 +194,35 @@ _INCLUDE = re.compile(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', re.I | re.M)
 LOG_LIMIT = 64 << 20        # the most of an ngspice log that is read back
 
 
+# ---------------------------------------------------------------- a session's repeated decks
+# ANABIST_SIM_CACHE=1 (the test suite sets it): a deck that was already run in this process,
+# with the same text and the same contents of every file it includes, is not run again; its
+# outputs are copied. ngspice is deterministic here (fixed seeds, no TRNOISE), so the copy is
+# what the run would give. The kit's files are keyed by path (they do not change).
+_CACHE: dict[str, tuple[Path, int]] = {}
+CACHE_DIR = ROOT / "build" / "simcache"
+_FILE_HASH: dict[tuple, str] = {}
+
+
+def _file_key(path: str) -> str:
+    p = Path(path)
+    try:
+        st = p.stat()
+    except OSError:
+        return f"missing:{path}"
+    if str(p.resolve()).startswith(str(pdk.pdk_root().resolve())):
+        return f"kit:{path}"
+    k = (str(p.resolve()), st.st_mtime_ns, st.st_size)
+    if k not in _FILE_HASH:
+        _FILE_HASH[k] = hashlib.sha256(p.read_bytes()).hexdigest()
+    return _FILE_HASH[k]
+
+
+def _cache_key(text: str) -> str:
+    keyed = _INCLUDE.sub(lambda m: m.group(0).replace(m.group(1), _file_key(m.group(1))), text)
+    return hashlib.sha256(keyed.encode()).hexdigest()
+
+
 def _run_one(deck: Deck, root: Path) -> Result:
     d = root / deck.name
     if d.exists():
@@ -206,7 +236,22 @@ def _run_one(deck: Deck, root: Path) -> Result:
     # ngspice runs in the sandbox: it reads the deck's includes and writes only its folder
     reads = tuple(Path(p) for p in _INCLUDE.findall(deck.text) if Path(p).is_absolute())
     logpath = d / "ngspice.log"
-    rc = sandbox.run(["ngspice", "-b", "deck.spice"], d, logpath, sandbox.TOOL, deck.timeout, reads=reads)
+    key = _cache_key(deck.text) if os.environ.get("ANABIST_SIM_CACHE") == "1" else None
+    if key and key in _CACHE and (_CACHE[key][0] / "ngspice.log").is_file():
+        kept, rc = _CACHE[key]
+        for f in kept.iterdir():
+            shutil.copy(f, d / f.name)
+    else:
+        rc = sandbox.run(["ngspice", "-b", "deck.spice"], d, logpath, sandbox.TOOL, deck.timeout, reads=reads)
+        if key and rc is not None:
+            kept = CACHE_DIR / key
+            if kept.exists():
+                shutil.rmtree(kept)
+            kept.mkdir(parents=True)
+            for f in d.iterdir():
+                if f.is_file() and f.name not in ("deck.spice", ".spiceinit"):
+                    shutil.copy(f, kept / f.name)
+            _CACHE[key] = (kept, rc)
     if rc is None:
         res.error = f"{who}: timed out after {deck.timeout:g} s (simulation too long or stuck)"
     res.seconds = time.monotonic() - t0

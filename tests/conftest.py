@@ -5,7 +5,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 CASES = ROOT / "tests" / "cases"
 
+import os  # noqa: E402
+
 import pytest  # noqa: E402
+
+# A deck run before in this test session, with the same text and included files, is not run
+# again: its outputs are copied (anabist.sim; ngspice is deterministic with fixed seeds).
+# Faults still grade themselves: only their decks the fault does not change are copied.
+os.environ["ANABIST_SIM_CACHE"] = "1"
 
 _GRADED: dict = {}
 

@@ -100,12 +100,33 @@ def test_missing_tool_is_one_line(monkeypatch):
         pdk.tool_version.cache_clear()
 
 
-def test_fixed_seed_repeats_exactly(runs, tmp_path):
+def test_fixed_seed_repeats_exactly(runs, tmp_path, monkeypatch):
     dvt = runs["mismatch_mc"].samples("dvt")
     assert dvt[0] == dvt[2] and dvt[0] != dvt[1]          # same seed, same draw
+    monkeypatch.setenv("ANABIST_SIM_CACHE", "0")          # really run it again
     again = sim.run([deck("mismatch_mc", corner=corners.MC, seeds=[1, 2, 1])], tmp_path, quiet=True)[0]
     assert np.array_equal(again.samples("dvt"), dvt)        # and across processes
     assert np.all(np.abs(dvt) < 0.1) and np.all(dvt != 0)   # mismatch is drawn, and plausible
+
+
+def test_session_cache_copies_a_deck_only_when_text_and_includes_are_the_same(tmp_path, monkeypatch):
+    monkeypatch.setenv("ANABIST_SIM_CACHE", "1")
+    runs_ = []
+    real = sim.sandbox.run
+    monkeypatch.setattr(sim.sandbox, "run", lambda *a, **k: runs_.append(1) or real(*a, **k))
+    inc = tmp_path / "r2.spice"
+
+    def once(r2, tag):
+        inc.write_text(f".param r2val={r2}\n")
+        text = deck("divider", vin=1, r1=1e3, r2="{r2val}").text.replace(
+            "V1 a 0", f'.include "{inc}"\nV1 a 0')
+        return sim.run([sim.Deck("div", text, expects=("vb",))], tmp_path / tag, quiet=True)[0]
+
+    a = once(3e3, "a")
+    b = once(3e3, "b")                                  # same text, same include: copied
+    c = once(1e3, "c")                                  # the include changed: run
+    assert len(runs_) == 2 and a.get("vb") == b.get("vb") == pytest.approx(0.75) and c.get("vb") == pytest.approx(0.5)
+    assert (tmp_path / "b" / "div" / "ngspice.log").is_file()
 
 
 # ---------------------------------------------------------------- spec checking
